@@ -1,0 +1,25 @@
+dido_biquad five outputs against their transfer functions, both ranges
+.include ../cells/dido_biquad.sp
+.include fixture.sp
+
+vdd vdd 0 {vdd}
+vaux vaux 0 {vdd}
+vmid vmid 0 {vdd/2}
+vrng rngd 0 {vdd}
+ipd vaux iin dc 30n ac 1
+xtb vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap testbed
+
+.control
+save v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap)
+set wr_singlescale
+set wr_vecnames
+
+ac dec 200 100 10meg
+wrdata five_hi.txt v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap)
+
+alter vrng dc = 0
+alter ipd dc = 3n
+ac dec 200 10 1meg
+wrdata five_lo.txt v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap)
+.endc
+.end

@@ -1,0 +1,20 @@
+* dido_biquad
+.include dido_bias.sp
+.include dido_docf.sp
+.include dido_core.sp
+
+.subckt dido_biquad vdd vss iin rng iref lp bp hp br ap
+xbias vdd vss iref rng vcm nb1 nb2 nbc pc nc fb dido_bias
+xdocf vdd vss iin fb n1 br hp ap dido_docf
+xcore vdd vss n1 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
+
+* wire loads, bias and signal routing between blocks
+xw_n1 n1 vss cparasitic c=20f
+xw_vcm vcm vss cparasitic c=15f
+xw_nb1 nb1 vss cparasitic c=10f
+xw_nb2 nb2 vss cparasitic c=10f
+xw_nbc nbc vss cparasitic c=10f
+xw_pc pc vss cparasitic c=10f
+xw_nc nc vss cparasitic c=10f
+xw_fb fb vss cparasitic c=10f
+.ends dido_biquad

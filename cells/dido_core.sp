@@ -1,0 +1,23 @@
+* dido_core
+.include dido_ota1.sp
+.include dido_ota2.sp
+
+.subckt dido_core vdd vss n1 vcm nb1 nb2 nbc pc nc lp bp br hp ap
+xota1 vdd vss n1 n2 vcm nb1 nb2 nbc pc nc bp br hp ap dido_ota1
+xota2 vdd vss n2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
+
+* integrating capacitors
+* C2 is 3.86 pF, smaller than C1 by the lead capacitors' load on n2, so that
+* both nodes carry the same total and Q stays at 1.
+xc1 n1 vss cap_cmim w=57.7u l=57.7u $ 5 pF
+xc2 n2 vss cap_cmim w=50.7u l=50.7u $ 3.86 pF
+
+* wire loads
+xw_n1 n1 vss cparasitic c=10f
+xw_n2 n2 vss cparasitic c=10f
+xw_lp lp vss cparasitic c=5f
+xw_bp bp vss cparasitic c=5f
+xw_br br vss cparasitic c=5f
+xw_hp hp vss cparasitic c=5f
+xw_ap ap vss cparasitic c=5f
+.ends dido_core

@@ -1,0 +1,52 @@
+* dido_ota2
+
+* pmos mirror branch
+.subckt dido_ota2_pbranch vdd g pc out w=1.5u l=1.5u
+xmp x g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
+xmc out pc x vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ cascode unit pcu
+.ends dido_ota2_pbranch
+
+* nmos mirror branch
+.subckt dido_ota2_nbranch vss g nc out w=1u l=4u
+xmn x g vss vss sg13_lv_nmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
+xmc out nc x vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cascode unit ncu
+.ends dido_ota2_nbranch
+
+* tail current, also used as a sink
+.subckt dido_ota2_tail vss nb nbc out
+xmtu t nb vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail unit tu
+xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail cascode tc
+.ends dido_ota2_tail
+
+* input pair with its tail
+.subckt dido_ota2_pair vss inp inn nb nbc da db
+xtail vss nb nbc s dido_ota2_tail
+xma da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
+xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
+.ends dido_ota2_pair
+
+.subckt dido_ota2 vdd vss n2 n1 vcm nb2 nbc pc nc lp hp
+
+* loop pair into n1
+* Same loop unit as in dido_ota1, two diode copies against a tail-matched sink.
+xpl vss n2 vcm nb2 nbc dla dlb dido_ota2_pair
+xdla vdd dla pc dla dido_ota2_pbranch w=18u l=2u $ 36 um2, about 2% per mirror
+xdlb vdd dlb pc dlb dido_ota2_pbranch w=18u l=2u $ 36 um2, about 2% per mirror
+xlsrc1 vdd dlb pc n1 dido_ota2_pbranch w=18u l=2u $ matches diode
+xlsrc2 vdd dlb pc n1 dido_ota2_pbranch w=18u l=2u $ matches diode
+xlsnk vss nb2 nbc n1 dido_ota2_tail
+xllead n2 dlb cap_cmim w=15.3u l=15.3u $ 0.35 pF, cancels the diode lag at f0
+
+* output pair into lp and hp
+xpo vss n2 vcm nb2 nbc doa dob dido_ota2_pair
+xdoa vdd doa pc doa dido_ota2_pbranch w=1.5u l=1.5u $ small, diode pole above 3 MHz
+xdob vdd dob pc dob dido_ota2_pbranch w=1.5u l=1.5u $ small, diode pole above 3 MHz
+xotpa vdd doa pc ona dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xotna vss ona nc ona dido_ota2_nbranch w=1u l=4u $ small, vgs above ncu source
+xotpb vdd dob pc onb dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xotnb vss onb nc onb dido_ota2_nbranch w=1u l=4u $ small, vgs above ncu source
+xslp vdd doa pc lp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xklp vss onb nc lp dido_ota2_nbranch w=1u l=4u $ matches diode
+xshp vdd dob pc hp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xkhp vss ona nc hp dido_ota2_nbranch w=1u l=4u $ matches diode
+.ends dido_ota2
