@@ -18,7 +18,7 @@ xdocf vdd 0 iin fb n1 br hp ap dido_docf
 xota1 vdd 0 n1 n2 vcm nb1 nb2 nbc pc nc bp br hp ap dido_ota1
 xota2 vdd 0 g2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
 xc1 n1 0 cap_cmim w=57.7u l=57.7u
-xc2 n2 0 cap_cmim w=57.7u l=57.7u
+xc2 n2 0 cap_cmim w=50.7u l=50.7u $ as in dido_core
 vinj g2 n2 dc 0 ac 1
 
 xl_lp lp vmid s_lp next_stage

@@ -10,7 +10,6 @@ ipd vaux iin dc 30n ac 1
 xtb vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap testbed
 
 .control
-save v(s_bp) v(xtb.xdut.n1) v(xtb.xdut.xcore.n2) v(xtb.xdut.vcm)
 op
 let op_n1_mv = 1000*(v(xtb.xdut.n1)-v(xtb.xdut.vcm))
 let op_n2_mv = 1000*(v(xtb.xdut.xcore.n2)-v(xtb.xdut.vcm))

@@ -29,7 +29,9 @@ xtop out casc mid vss sg13_lv_nmos w={n*0.25u} l=4u ng={fingers} as={n*0.0725p} 
 .subckt dido_bias vdd vss iref rng vcm nb1 nb2 nbc pc nc fb
 
 * finger counts, the 10 kHz range uses the lo group and the 100 kHz range adds the add group
-.param tail_lo=3 tail_add=27 tail_trim=0.96
+* The lo fingers are widened and the trim finger set so that the nominal f0 of each range sits
+* in the middle of its own window at the typical corner.
+.param tail_lo=3 tail_lo_f=1.048 tail_add=27 tail_trim=1.24
 .param gen_lo=3 gen_add=5
 .param master_sink=17 master_count=14 vcm_count=4
 .param fb_lo=9 fb_add=51 pc_lo=4 pc_add=6
@@ -81,10 +83,10 @@ xfb_gate fb_gate fb_gate fb_gate vss dido_bias_nsnk n=5
 
 * pmos bank
 xsrc_master pgate pgate pcas vdd dido_bias_psrc n={master_count}
-xsrc_nb1_lo nb1_drain pgate pcas vdd dido_bias_psrc n={tail_lo}
+xsrc_nb1_lo nb1_drain pgate pcas vdd dido_bias_psrc n={tail_lo} f={tail_lo_f}
 xsrc_nb1_add nb1_sw pgate pcas vdd dido_bias_psrc n={tail_add}
 xsrc_nb1_trim nb1_sw pgate pcas vdd dido_bias_psrc n=1 f={tail_trim}
-xsrc_nb2_lo nb2_drain pgate pcas vdd dido_bias_psrc n={tail_lo}
+xsrc_nb2_lo nb2_drain pgate pcas vdd dido_bias_psrc n={tail_lo} f={tail_lo_f}
 xsrc_nb2_add nb2_sw pgate pcas vdd dido_bias_psrc n={tail_add}
 xsrc_nb2_trim nb2_sw pgate pcas vdd dido_bias_psrc n=1 f={tail_trim}
 xsrc_nbc_lo nbc pgate pcas vdd dido_bias_psrc n={gen_lo}
