@@ -1,5 +1,5 @@
 docf block testbench
-.include ../cells/dido_docf.sp
+.include ../cells/dido_biquad.sp
 
 * The bias tree is an ideal sink on fb, and n1 and the output pins are held by
 * sources whose currents are read with + at the pin. Each photodiode has its own
@@ -87,6 +87,27 @@ echo "pin_lo_v = $&pin_lo_v"
 echo "zl_err_hi_na = $&zl_err_hi_na"
 echo "zl_err_lo_na = $&zl_err_lo_na"
 
+* The same error against the current that enters the pin, which leaves out the photodiode's
+* shunt current (about 0.9 nA through 1 Gohm).
+let zl_err_pin_hi_na = (i(vzlhi) - i(vsenh))*1e9
+let zl_err_pin_lo_na = (i(vzllo) - i(vsenl))*1e9
+echo "zl_err_pin_hi_na = $&zl_err_pin_hi_na"
+echo "zl_err_pin_lo_na = $&zl_err_pin_lo_na"
+
+* least vds - vdsat over the follower's devices, diodes included
+foreach range hi lo
+  let least = 1e3
+  foreach dev xreg.xamp xreg.xleadsnk xcg.xnref xcg.xcasdio xcg.xsin1 xcg.xsin2 xcg.xsin3 xcg.xsin4 xcg.xsin5 xcg.xbypsnk1 xcg.xbypsnk2 xcg.xbypsnkh xcg.xbypcas xcg.xcg xcg.xssum1 xcg.xssum2 xcg.xssum3 xcg.xsumcas xcg.xczl xcg.xczlcas xcg.xczbr xcg.xczbrcas xcg.xczhp xcg.xczhpcas xcg.xczap xcg.xczapcas
+    let m = 1e3*(@n.x{$range}.{$dev}.nsg13_lv_nmos[vds] - @n.x{$range}.{$dev}.nsg13_lv_nmos[vdss])
+    let least = (m lt least)*m + (m ge least)*least
+  end
+  foreach dev xreg.xload xreg.xleaddio xcg.xfb1 xcg.xfb2 xcg.xfb3 xcg.xfb4 xcg.xnrefsrc xcg.xcassrc xcg.xbypdio xcg.xbypsrc xcg.xturn xcg.xtcopy xcg.xout xcg.xzl xcg.xzbr xcg.xzhp xcg.xzap
+    let m = 1e3*(@n.x{$range}.{$dev}.nsg13_lv_pmos[vds] - @n.x{$range}.{$dev}.nsg13_lv_pmos[vdss])
+    let least = (m lt least)*m + (m ge least)*least
+  end
+  echo "sat_{$range}_mv = $&least"
+end
+
 tran 20n 20u
 meas tran ih avg i(vddh) from=10u to=20u
 meas tran il avg i(vddl) from=10u to=20u
@@ -136,15 +157,26 @@ let pole_turn_lo_mhz = ftl/1e6
 echo "pole_turn_hi_mhz = $&pole_turn_hi_mhz"
 echo "pole_turn_lo_mhz = $&pole_turn_lo_mhz"
 
-* copy gains at 1 kHz and phases at 100 kHz
+* copy gains, phases at 100 kHz, f0 and 2 f0, largest gain error up to 2 f0
+let f0_hi = 100e3
+let f0_lo = 10e3
 foreach range hi lo
+  let fc = f0_{$range}
+  let fd = 2*fc
   foreach copy zl br hp ap
     let mg = mag(i(v{$copy}{$range}))
     let ph = 180/pi*cph(i(v{$copy}{$range}))
+    let err = 100*abs(mg - 1)
     meas ac gk find mg at=1e3
     meas ac pk find ph at=100e3
+    meas ac pc find ph at=$&fc
+    meas ac pd find ph at=$&fd
+    meas ac gd max err from=100 to=$&fd
     echo "gain_{$copy}_{$range} = $&gk"
     echo "phase_{$copy}_{$range}_deg = $&pk"
+    echo "phase_{$copy}_{$range}_f0_deg = $&pc"
+    echo "phase_{$copy}_{$range}_2f0_deg = $&pd"
+    echo "gain_err_{$copy}_{$range}_pct = $&gd"
   end
 end
 foreach case hi1p hi10p lo1p lo10p

@@ -30,8 +30,9 @@ xtop out casc mid vss sg13_lv_nmos w={n*0.25u} l=4u ng={fingers} as={n*0.0725p} 
 
 * finger counts, the 10 kHz range uses the lo group and the 100 kHz range adds the add group
 * The lo fingers are widened and the trim finger set so that the nominal f0 of each range sits
-* in the middle of its own window at the typical corner.
-.param tail_lo=3 tail_lo_f=1.048 tail_add=27 tail_trim=1.24
+* in the middle of its own window at the typical corner. The damping tail nb1 gets a larger trim
+* in the 100 kHz range, where the loop units' residual lag raises Q by about 2%.
+.param tail_lo=3 tail_lo_f=1.048 tail_add=27 damp_trim=1.86 tail_trim=1.24
 .param gen_lo=3 gen_add=5
 .param master_sink=17 master_count=14 vcm_count=4
 .param fb_lo=9 fb_add=51 pc_lo=4 pc_add=6
@@ -85,7 +86,7 @@ xfb_gate fb_gate fb_gate fb_gate vss dido_bias_nsnk n=5
 xsrc_master pgate pgate pcas vdd dido_bias_psrc n={master_count}
 xsrc_nb1_lo nb1_drain pgate pcas vdd dido_bias_psrc n={tail_lo} f={tail_lo_f}
 xsrc_nb1_add nb1_sw pgate pcas vdd dido_bias_psrc n={tail_add}
-xsrc_nb1_trim nb1_sw pgate pcas vdd dido_bias_psrc n=1 f={tail_trim}
+xsrc_nb1_trim nb1_sw pgate pcas vdd dido_bias_psrc n=1 f={damp_trim}
 xsrc_nb2_lo nb2_drain pgate pcas vdd dido_bias_psrc n={tail_lo} f={tail_lo_f}
 xsrc_nb2_add nb2_sw pgate pcas vdd dido_bias_psrc n={tail_add}
 xsrc_nb2_trim nb2_sw pgate pcas vdd dido_bias_psrc n=1 f={tail_trim}
@@ -93,7 +94,7 @@ xsrc_nbc_lo nbc pgate pcas vdd dido_bias_psrc n={gen_lo}
 xsrc_nbc_add nbc_sw pgate pcas vdd dido_bias_psrc n={gen_add}
 xsrc_nc_lo nc pgate pcas vdd dido_bias_psrc n={gen_lo}
 xsrc_nc_add nc_sw pgate pcas vdd dido_bias_psrc n={gen_add}
-xdum_nb1 nb1_dummy pgate pcas vdd dido_bias_pdummy n={tail_add+tail_trim} f={dummy_area_p}
+xdum_nb1 nb1_dummy pgate pcas vdd dido_bias_pdummy n={tail_add+damp_trim} f={dummy_area_p}
 xdum_nb2 nb2_dummy pgate pcas vdd dido_bias_pdummy n={tail_add+tail_trim} f={dummy_area_p}
 xdum_nbc nbc_dummy pgate pcas vdd dido_bias_pdummy n={gen_add} f={dummy_area_p}
 xdum_nc nc_dummy pgate pcas vdd dido_bias_pdummy n={gen_add} f={dummy_area_p}
@@ -125,12 +126,12 @@ xdoff_nc nc_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p
 * replica tu drain sits where the core's does. The capacitor across the follower keeps the loop
 * close to a single pole.
 xtc1 nb1_drain nbc tail1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
-xtu1 tail1 nb1 vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tu
+xtu1 tail1 nb1 vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
 xsf1 vdd nb1_drain nb1 vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
 xsk1 nb1 iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
 xcc1 nb1_drain nb1 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
 xtc2 nb2_drain nbc tail2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
-xtu2 tail2 nb2 vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tu
+xtu2 tail2 nb2 vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
 xsf2 vdd nb2_drain nb2 vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
 xsk2 nb2 iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
 xcc2 nb2_drain nb2 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range

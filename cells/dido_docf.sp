@@ -3,18 +3,18 @@
 .subckt dido_docf_reg vdd vss iin fb gate
 
 * regulating amplifier
-xamp gate iin vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ low w/l puts the pin near 0.35 v
-xload1 gate fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit, two give ifb/2
-xload2 gate fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit
+xamp gate iin vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ moderate inversion, sets the pin voltage
+xload gate fb vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ about 13 bias units, amplifier gm near 12 us
 
 * lead compensation
-* The zero is set by the 1/gm of a biased diode in series with the capacitor, so it moves
-* with the range current instead of staying at a fixed rc frequency.
-xleadsrc lead fb vdd vdd sg13_lv_pmos w=0.5u l=26u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ about ifb/40, sets the lead diode gm
-xleaddio lead lead vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ weak inversion, 1/gm sets the zero
-xcc gate lead cap_cmim w=18u l=18u $ zero below the 10 pf crossover
+* The lead resistance is the 1/gm of a pmos diode whose sink copies the amplifier from the pin,
+* so the zero moves with the range current. The smallest mim keeps the gain flat up to 2 f0.
+xleadsnk lead iin vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ amplifier copy at about 1/40
+xleaddio lead lead vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ weak inversion, 1/gm sets the zero
+xcc gate lead cap_cmim w=7u l=7u $ smallest mim, zero near 1 mhz
 
 xw_gate gate vss cparasitic c=2f
+xw_lead lead vss cparasitic c=2f
 .ends dido_docf_reg
 
 .subckt dido_docf_cg vdd vss iin fb gate zl zbr zhp zap
@@ -25,55 +25,63 @@ xfb2 fb fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.
 xfb3 fb fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit
 xfb4 fb fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit
 
-* sink reference, a cascoded diode
-xnrefsrc nref fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit
-xnrefcas nref ncas nrefmid vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ wide, low vgs
-xnref nrefmid nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit, long for matching
+* sink reference
+xnrefsrc nref fb vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half unit, ifb/8
+xnref nref nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit (ifb/8), vgs above vdsat when hot
 
 * cascode bias
 xcassrc ncas fb vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half unit, ifb/8
-xcasdio ncas ncas vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ low w/l, vgs above the sink vdsat
+xcasdio ncas ncas vss vss sg13_lv_nmos w=0.15u l=120u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ strong inversion, keeps the sink drains above vdsat
 
 * input sink
-xsin1 iin nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xsin2 iin nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
+xsin1 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit, long for matching
+xsin2 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+xsin3 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+xsin4 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+xsin5 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+
+* turn node bypass
+* Two and a half sink units are mirrored back into the turn node, so the common-gate device runs
+* at 5/8 fb while the first mirror carries only 2.5/8 fb less iin. Any error of this copy lands on
+* zl, so the pair is long. Its half unit matches the half units of the cancellers.
+xbypsnk1 byplow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+xbypsnk2 byplow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+xbypsnkh byplow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit (ifb/16)
+xbypcas bypd ncas byplow vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ 2.5 units of current, same density
+xbypdio bypd bypd vdd vdd sg13_lv_pmos w=2.5u l=30u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ 75 um2 for 1% matching, static node
+xbypsrc turn bypd vdd vdd sg13_lv_pmos w=2.5u l=30u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ matched to the diode
 
 * common-gate device
-xcg turn gate iin vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ weak inversion for gm, small gate load
+xcg turn gate iin vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ weak inversion for gm, small gate load
 
 * first mirror
-xturn turn turn vdd vdd sg13_lv_pmos w=4u l=5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ matched pair, about 1.2% at 22 na
-xtcopy sum turn vdd vdd sg13_lv_pmos w=4u l=5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ matched pair
+xturn turn turn vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 5 um2, vsg close to the output diode
+xtcopy sum turn vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matched pair
 
 * summing node
-* The sink takes both bias currents, so the output diode carries its own bias plus iin
-* and the second mirror does not invert the signal.
-xssum1 sumlow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xssum2 sumlow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xssum3 sumlow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xssum4 sumlow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xsumcas sum ncas sumlow vss sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ four units of current, same density
+* The sink takes the mirrored 2.5 units plus half a unit, so the output diode carries half a sink
+* unit plus iin and the second mirror does not invert the signal.
+xssum1 sumlow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+xssum2 sumlow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+xssum3 sumlow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+xsumcas sum ncas sumlow vss sg13_lv_nmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ three units of current, same density
 
 * output diode and copies
-xout sum sum vdd vdd sg13_lv_pmos w=4u l=5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ matched to zl
-xzl zl sum vdd vdd sg13_lv_pmos w=4u l=5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ matched to the diode
-xzbr zbr sum vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ same w/l, quarter area
-xzhp zhp sum vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ same w/l, quarter area
-xzap zap sum vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ same w/l, quarter area
+xout sum sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ 2.5 um2, long enough for a copy error under 1%
+xzl zl sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ matched to the diode
+xzbr zbr sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
+xzhp zhp sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
+xzap zap sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
 
 * bias cancellers
-xczl1 zllow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xczl2 zllow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xczlcas zl ncas zllow vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ two units of current
-xczbr1 zbrlow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xczbr2 zbrlow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xczbrcas zbr ncas zbrlow vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ two units of current
-xczhp1 zhplow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xczhp2 zhplow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xczhpcas zhp ncas zhplow vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ two units of current
-xczap1 zaplow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xczap2 zaplow nref vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink unit
-xczapcas zap ncas zaplow vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ two units of current
+xczl zllow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit, the diode bias
+xczlcas zl ncas zllow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current, same density
+xczbr zbrlow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit
+xczbrcas zbr ncas zbrlow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
+xczhp zhplow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit
+xczhpcas zhp ncas zhplow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
+xczap zaplow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit
+xczapcas zap ncas zaplow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
 
 * wire loads
 xw_iin iin vss cparasitic c=5f
