@@ -13,25 +13,26 @@ xtb vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap testbed
 save v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap) v(xtb.xdut.n1) v(xtb.xdut.xcore.n2) v(xtb.xdut.vcm)
 set wr_singlescale
 set wr_vecnames
+set start = 100
+set stop = 10meg
+foreach high 1 0
+  set range = hi
+  if $high = 0
+    set range = lo
+    alter vrng dc = 0
+    alter ipd dc = 3n
+    set start = 10
+    set stop = 1meg
+  end
 
-op
-let op_n1_mv = 1000*(v(xtb.xdut.n1)-v(xtb.xdut.vcm))
-let op_n2_mv = 1000*(v(xtb.xdut.xcore.n2)-v(xtb.xdut.vcm))
-echo "op_n1_mv = $&op_n1_mv"
-echo "op_n2_mv = $&op_n2_mv"
+  op
+  let op_n1_mv = 1000*(v(xtb.xdut.n1)-v(xtb.xdut.vcm))
+  let op_n2_mv = 1000*(v(xtb.xdut.xcore.n2)-v(xtb.xdut.vcm))
+  echo "op_n1_mv = $&op_n1_mv"
+  echo "op_n2_mv = $&op_n2_mv"
 
-ac dec 200 100 10meg
-wrdata five_hi.txt v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap)
-
-alter vrng dc = 0
-alter ipd dc = 3n
-op
-let op_n1_mv = 1000*(v(xtb.xdut.n1)-v(xtb.xdut.vcm))
-let op_n2_mv = 1000*(v(xtb.xdut.xcore.n2)-v(xtb.xdut.vcm))
-echo "op_n1_mv = $&op_n1_mv"
-echo "op_n2_mv = $&op_n2_mv"
-
-ac dec 200 10 1meg
-wrdata five_lo.txt v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap)
+  ac dec 200 $start $stop
+  wrdata five_{$range}.txt v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap)
+end
 .endc
 .end
