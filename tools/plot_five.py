@@ -12,8 +12,6 @@ import numpy as np
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import measure
 
-OUTPUTS = ("lp", "bp", "hp", "br", "ap")
-
 
 def main(folder, target):
     figure, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex="col")
@@ -21,7 +19,7 @@ def main(folder, target):
         path = f"{folder}/{name}"
         table = measure.read_table(path)
         freq = measure.column(table, "frequency", path).real
-        for output in OUTPUTS:
+        for output in measure.OUTPUTS:
             response = measure.column(table, f"s_{output}", path)
             gain = 20 * np.log10(np.maximum(np.abs(response), 1e-6))
             phase = np.degrees(np.unwrap(np.angle(response)))
