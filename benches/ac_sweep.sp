@@ -8,10 +8,10 @@ ipd vaux iin dc {imean} ac 1
 xtb vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap testbed
 
 .control
-save v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap) v(xtb.xdut.n1) v(xtb.xdut.xcore.n2) v(xtb.xdut.vcm)
+save v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap) v(xtb.xdut.n1) v(xtb.xdut.n2) v(xtb.xdut.vcm)
 op
 let op_n1_mv = 1000*(v(xtb.xdut.n1)-v(xtb.xdut.vcm))
-let op_n2_mv = 1000*(v(xtb.xdut.xcore.n2)-v(xtb.xdut.vcm))
+let op_n2_mv = 1000*(v(xtb.xdut.n2)-v(xtb.xdut.vcm))
 echo "op_n1_mv = $&op_n1_mv"
 echo "op_n2_mv = $&op_n2_mv"
 

@@ -18,7 +18,7 @@ xreg vdd 0 iin fb amp dido_docf_reg
 vinj gate amp dc 0 ac 1
 iinj 0 gate dc 0 ac 0
 xcg vdd 0 iin fb gate n1 br hp ap dido_docf_cg
-xcore vdd 0 n1 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
+xcore vdd 0 n1 n2 n2 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
 
 xl_lp lp vmid s_lp next_stage
 xl_bp bp vmid s_bp next_stage
@@ -27,7 +27,7 @@ xl_br br vmid s_br next_stage
 xl_ap ap vmid s_ap next_stage
 
 .control
-save v(amp) v(gate) i(vinj) v(n1) v(xcore.n2) v(vcm)
+save v(amp) v(gate) i(vinj) v(n1) v(n2) v(vcm)
 foreach high 1 0
   set range = hi
   if $high = 0
@@ -38,7 +38,7 @@ foreach high 1 0
   end
   op
   let op_n1_mv = 1000*(v(n1)-v(vcm))
-  let op_n2_mv = 1000*(v(xcore.n2)-v(vcm))
+  let op_n2_mv = 1000*(v(n2)-v(vcm))
   echo "op_n1_mv = $&op_n1_mv"
   echo "op_n2_mv = $&op_n2_mv"
 

@@ -35,7 +35,7 @@ vnc snc 0 0.2
 iin 0 n1 dc 0 ac 1
 
 vsd vdd 0 {vdd}
-xcore vdd 0 n1 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
+xcore vdd 0 n1 n2 n2 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
 
 * next stages
 rlp lp rlp 10k noisy=0
@@ -78,7 +78,7 @@ foreach range hi lo step
 
   op
   let dn1 = (v(n1)-v(vcm))*1e3
-  let dn2 = (v(xcore.n2)-v(vcm))*1e3
+  let dn2 = (v(n2)-v(vcm))*1e3
   if index < 2
     echo "op_n1_{$range}_mv = $&dn1"
     echo "op_n2_{$range}_mv = $&dn2"

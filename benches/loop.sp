@@ -12,14 +12,21 @@ xref vaux iref ptat_ref
 xpd vaux iin photodiode
 rrng rngd rng 1k
 
-* the top level and the core as drawn, with a voltage injected in series with the gate of OTA2
+* the top level with the loop broken between the core's n2 and g2 pins
 xbias vdd 0 iref rng vcm nb1 nb2 nbc pc nc fb dido_bias
 xdocf vdd 0 iin fb n1 br hp ap dido_docf
-xota1 vdd 0 n1 n2 vcm nb1 nb2 nbc pc nc bp br hp ap dido_ota1
-xota2 vdd 0 g2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
-xc1 n1 0 cap_cmim w=57.7u l=57.7u
-xc2 n2 0 cap_cmim w=50.7u l=50.7u $ as in dido_core
+xcore vdd 0 n1 n2 g2 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
 vinj g2 n2 dc 0 ac 1
+
+* wire loads of the top level
+xw_n1 n1 0 cparasitic c=20f
+xw_vcm vcm 0 cparasitic c=15f
+xw_nb1 nb1 0 cparasitic c=10f
+xw_nb2 nb2 0 cparasitic c=10f
+xw_nbc nbc 0 cparasitic c=10f
+xw_pc pc 0 cparasitic c=10f
+xw_nc nc 0 cparasitic c=10f
+xw_fb fb 0 cparasitic c=10f
 
 xl_lp lp vmid s_lp next_stage
 xl_bp bp vmid s_bp next_stage

@@ -6,7 +6,7 @@
 .subckt dido_biquad vdd vss iin rng iref lp bp hp br ap
 xbias vdd vss iref rng vcm nb1 nb2 nbc pc nc fb dido_bias
 xdocf vdd vss iin fb n1 br hp ap dido_docf
-xcore vdd vss n1 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
+xcore vdd vss n1 n2 n2 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
 
 * wire loads, bias and signal routing between blocks
 xw_n1 n1 vss cparasitic c=20f

@@ -2,9 +2,11 @@
 .include dido_ota1.sp
 .include dido_ota2.sp
 
-.subckt dido_core vdd vss n1 vcm nb1 nb2 nbc pc nc lp bp br hp ap
+.subckt dido_core vdd vss n1 n2 g2 vcm nb1 nb2 nbc pc nc lp bp br hp ap
+* OTA2's input, with its lead capacitor, comes out on g2 so that the loop can be broken
+* at the core's own pins. The top level ties g2 to n2.
 xota1 vdd vss n1 n2 vcm nb1 nb2 nbc pc nc bp br hp ap dido_ota1
-xota2 vdd vss n2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
+xota2 vdd vss g2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
 
 * integrating capacitors
 * C2 is 3.86 pF, smaller than C1 by the lead capacitors' load on n2, so that
