@@ -313,6 +313,53 @@ def test_settling_that_never_ends_fails():
         measure.settling_time(time, signal, freq, 5 / freq)
 
 
+# f0 against the mean photocurrent
+
+def write_means(folder, name, f0_at_row, percent_per_na, means, row_mean):
+    paths = []
+    freq = sweep(10, 1e7)
+    for mean in means:
+        f0 = f0_at_row * (1 + percent_per_na / 100 * (mean - row_mean))
+        path = os.path.join(folder, f"f0_mean_{name}_{mean:g}.txt")
+        write_table(path, {"frequency": freq, "v(s_bp)": measure.ideal("bp", freq, f0, Q)})
+        paths.append(path)
+    return paths
+
+
+def test_mean_slope_has_its_size_and_sign(tmp_path):
+    falling = write_means(tmp_path, "lo", 9.6e3, -0.8, (1, 2, 3, 4, 10), 3)
+    rising = write_means(tmp_path, "hi", 97e3, 0.3, (10, 20, 30, 40, 100), 30)
+    figures = measure.mean_figures(falling + rising)
+    assert figures["slope_lo_pct_per_na"] == pytest.approx(-0.8, rel=2e-3)
+    assert figures["slope_hi_pct_per_na"] == pytest.approx(0.3, rel=5e-3)
+    assert figures["f0_lo_3na_khz"] == pytest.approx(9.6, rel=2e-4)
+    assert figures["f0_lo_10na_khz"] == pytest.approx(9.6 * (1 - 0.056), rel=2e-4)
+    assert figures["f0_hi_100na_khz"] == pytest.approx(97 * 1.21, rel=2e-4)
+
+
+def test_mean_slope_uses_the_nearest_means_in_either_order():
+    points = {1.0: 10.0, 2.0: 9.9, 3.0: 9.7, 4.0: 9.3, 10.0: 5.0}
+    expected = 100 * (9.3 - 9.9) / 2 / 9.7
+    assert measure.mean_slope_pct(points, 3.0) == pytest.approx(expected)
+    assert measure.mean_slope_pct(dict(reversed(list(points.items()))), 3.0) == pytest.approx(expected)
+
+
+def test_mean_slope_needs_the_row_mean_and_both_sides():
+    with pytest.raises(measure.MeasureError):
+        measure.mean_slope_pct({1.0: 10.0, 2.0: 9.9, 4.0: 9.3}, 3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_slope_pct({3.0: 9.7, 4.0: 9.3, 5.0: 9.0}, 3.0)
+
+
+def test_mean_file_with_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    write_means(tmp_path, "lo", 9.6e3, -0.8, (2, 4), 3)
+    with open(os.path.join(CASES, "garbled_ac.txt")) as source:
+        (tmp_path / "f0_mean_lo_3.txt").write_text(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["mean", "f0_mean_lo_2.txt", "f0_mean_lo_3.txt", "f0_mean_lo_4.txt"]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
 # broken inputs
 
 @pytest.mark.parametrize("command, name", [
@@ -323,6 +370,8 @@ def test_settling_that_never_ends_fails():
     ("thd", "empty_tran.txt"),
     ("settle", "empty_tran.txt"),
     ("tone", "short_ac.txt"),
+    ("mean", "short_ac.txt"),
+    ("mean", "f0_mean_lo_3.txt"),
 ])
 def test_missing_or_garbled_input_fails(command, name, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)

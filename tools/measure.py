@@ -2,6 +2,7 @@
 """Bench figures that ngspice cannot give by itself, read from the files that a deck writes."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,8 @@ import numpy as np
 OUTPUTS = ("lp", "bp", "hp", "br", "ap")
 RATIOS = (0.25, 0.5, 1.0, 2.0)
 MIN_IDEAL_GAIN = 0.3
+ROW_MEAN_NA = {"hi": 30.0, "lo": 3.0}
+MEAN_FILE = re.compile(r"f0_mean_(hi|lo)_([0-9]+(?:\.[0-9]+)?)\.txt")
 
 
 class MeasureError(Exception):
@@ -293,7 +296,38 @@ def settle_figures(path):
     return {"bp_us": 1e6 * settling_time(time, column(record, "s_bp", path), freq, start)}
 
 
-USAGE = "usage: measure.py ac FILE | five FILE... | tone ACFILE... TRANFILE... | thd FILE | settle FILE"
+def mean_slope_pct(points, row_mean):
+    """Slope of f0 in % per nA at `row_mean`, from the nearest means on either side of it."""
+    if row_mean not in points:
+        raise MeasureError(f"no point at the row mean of {row_mean:g} nA")
+    below = [mean for mean in points if mean < row_mean]
+    above = [mean for mean in points if mean > row_mean]
+    if not below or not above:
+        raise MeasureError(f"no point on both sides of {row_mean:g} nA")
+    low, high = max(below), min(above)
+    return 100.0 * (points[high] - points[low]) / (high - low) / points[row_mean]
+
+
+def mean_figures(paths):
+    """Band-pass f0 of each AC file f0_mean_RANGE_MEAN.txt, and its slope at each range's row mean."""
+    points = {}
+    for path in paths:
+        match = MEAN_FILE.fullmatch(os.path.basename(path))
+        if not match:
+            raise MeasureError(f"{path}: not named f0_mean_RANGE_MEAN.txt")
+        columns = read_table(path)
+        f0, _ = band_pass_f0_q(column(columns, "frequency", path).real, column(columns, "s_bp", path))
+        points.setdefault(match.group(1), {})[float(match.group(2))] = f0
+    figures = {}
+    for name in sorted(points):
+        for mean in sorted(points[name]):
+            figures[f"f0_{name}_{mean:g}na_khz".replace(".", "p")] = points[name][mean] / 1e3
+        figures[f"slope_{name}_pct_per_na"] = mean_slope_pct(points[name], ROW_MEAN_NA[name])
+    return figures
+
+
+USAGE = ("usage: measure.py ac FILE | five FILE... | tone ACFILE... TRANFILE... | thd FILE | settle FILE"
+         " | mean FILE...")
 
 COMMANDS = {
     "ac": lambda args: ac_figures(args[0]),
@@ -301,6 +335,7 @@ COMMANDS = {
     "tone": lambda args: tone_figures(args[: len(args) // 2], args[len(args) // 2:]),
     "thd": lambda args: thd_figures(args[0]),
     "settle": lambda args: settle_figures(args[0]),
+    "mean": mean_figures,
 }
 
 
