@@ -4,7 +4,7 @@ PYTHON ?= python3
 BENCH ?= five
 CORNER ?= tt
 
-.PHONY: deps main test bench clean
+.PHONY: deps plot-deps main test bench f0-mean plots crossings clean
 
 deps:
 	command -v ngspice >/dev/null || { apt-get update && apt-get install -y ngspice; }
@@ -22,6 +22,29 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# band-pass f0 against the mean photocurrent, which no row runs
+f0-mean: deps
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) f0_mean --corner $$corner --out build/f0_mean/$$corner -j 2 || exit 1; \
+	done
+
+plot-deps: deps
+	$(PYTHON) -c "import matplotlib" 2>/dev/null \
+	    || $(PYTHON) -m pip install --quiet -r requirements-plots.txt \
+	    || $(PYTHON) -m pip install --quiet --break-system-packages -r requirements-plots.txt \
+	    || { apt-get update && apt-get install -y python3-matplotlib && $(PYTHON) -c "import matplotlib"; }
+
+# every committed plot, from fresh runs
+plots: plot-deps
+	rm -rf build/plots
+	signoff sim $(CONFIG) five --corner tt --out build/plots/five -j 2
+	$(PYTHON) tools/plot_five.py build/plots/five/spec/five/tt doc/five_responses.png
+
+# each block's shortest bench and the five bench at the crossings, outside CI
+crossings: deps
+	signoff validate tools/crossings.toml
+	$(PYTHON) tools/crossings.py doc/crossings.rst
 
 # one bench at one corner: make bench BENCH=ac_hi CORNER=ss_cold
 bench:
