@@ -85,7 +85,8 @@ def read_figures(folder):
 
 def simulate(bench, corner):
     out = os.path.join(BUILD, f"{bench}_{corner}")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "2"]
+    # one nominal run: rows with samples are judged at the sign-off corners only
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out, "-j", "2"]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     with open(f"{out}.log", "w") as handle:

@@ -6,4 +6,4 @@ Each loop unit cancels the lag of its PMOS diode with a small MIM lead capacitor
 5 pF on both integrator nodes Q was raised by the unequal node capacitance.
 
 C2 is therefore 3.86 pF (50.7 um square), so that n2 and n1 carry about the same total
-capacitance. C1 keeps 5 pF (57.7 um square). The loop-gain bench uses the same C2.
+capacitance. C1 keeps 5 pF (57.7 um square).
