@@ -151,6 +151,18 @@ def test_worst_range_is_taken_in_either_order(tmp_path):
     assert first["gain_err_db"] == pytest.approx(20 * math.log10(1.2), rel=1e-3)
 
 
+def test_five_gives_f0_and_q_of_each_range(tmp_path):
+    for label, f0, q, freq in (("hi", F0, Q, sweep()), ("lo", F0 / 10.2, 1.07, sweep(10, 1e6))):
+        write_table(tmp_path / f"five_{label}.txt",
+                    {"frequency": freq, **{f"s_{n}": r for n, r in ideal_set(freq, f0, q).items()}})
+    figures = measure.five_figures([str(tmp_path / "five_hi.txt"), str(tmp_path / "five_lo.txt")])
+    assert figures["f0_hi_khz"] == pytest.approx(F0 / 1e3, rel=2e-4)
+    assert figures["f0_lo_khz"] == pytest.approx(F0 / 1.02e4, rel=2e-4)
+    assert figures["q_hi"] == pytest.approx(Q, rel=2e-3)
+    assert figures["q_lo"] == pytest.approx(1.07, rel=2e-3)
+    assert figures["gain_err_db"] < 0.01
+
+
 def test_ac_figures_from_a_file(tmp_path):
     freq = sweep()
     table = {"frequency": freq, **{f"s_{n}": r for n, r in ideal_set(freq).items()}}

@@ -32,7 +32,8 @@ BLOCKS = [
     ("dido_bias", "bias", ["tail_ratio_nb1", "tail_ratio_nb2", "fb_hi_na", "fb_lo_na", "vcm_step_mv",
                            "tu_drain_lo_mv", "pcu_margin_lo_mv", "ncu_margin_lo_mv", "settle_up_us",
                            "idd_hi_ua"]),
-    ("dido_biquad", "five", ["gain_err_db", "phase_err_deg", "op_n1_mv", "op_n2_mv"]),
+    ("dido_biquad", "five", ["f0_hi_khz", "q_hi", "f0_lo_khz", "q_lo", "gain_err_db", "phase_err_deg",
+                             "op_n1_mv", "op_n2_mv"]),
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")

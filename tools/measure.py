@@ -160,8 +160,10 @@ def compare_five(freq, responses, f0, q):
 
 
 def five_figures(paths):
+    """Worst errors over every file, and f0 and Q of each, named after the file (five_hi.txt: f0_hi_khz)."""
     gain_error = 0.0
     phase_error = 0.0
+    each = {}
     for path in paths:
         columns = read_table(path)
         freq = column(columns, "frequency", path).real
@@ -170,7 +172,10 @@ def five_figures(paths):
         gain, phase = compare_five(freq, responses, f0, q)
         gain_error = max(gain_error, gain)
         phase_error = max(phase_error, phase)
-    return {"gain_err_db": gain_error, "phase_err_deg": phase_error}
+        label = os.path.splitext(os.path.basename(path))[0].removeprefix("five_")
+        each[f"f0_{label}_khz"] = f0 / 1e3
+        each[f"q_{label}"] = q
+    return {"gain_err_db": gain_error, "phase_err_deg": phase_error, **each}
 
 
 def phasor(time, signal, freq):
