@@ -22,7 +22,7 @@ vaphi aph 0 {vdd/2}
 * 10 kHz range, 2 pF photodiode, 3 nA mean
 vddl vddl 0 {vdd}
 vpdl pvl 0 {vdd}
-ifbl fbl 0 dc 45n
+ifbl fbl 0 dc 50n
 ipdl pvl pdl dc 3n ac 1
 cpdl pvl pdl 2p
 rpdl pvl pdl 1g
@@ -58,7 +58,7 @@ vinjhi10p drivehi10p reghi10p dc 0 ac 1
 iinjhi10p 0 drivehi10p dc 0 ac 0
 xcghi10p vddb 0 inhi10p fbhi10p drivehi10p hold mid mid mid dido_docf_cg
 
-ifblo1p fblo1p 0 dc 45n
+ifblo1p fblo1p 0 dc 50n
 ipdlo1p vddb inlo1p dc 3n
 cpdlo1p vddb inlo1p 1p
 rpdlo1p vddb inlo1p 1g
@@ -67,7 +67,7 @@ vinjlo1p drivelo1p reglo1p dc 0 ac 1
 iinjlo1p 0 drivelo1p dc 0 ac 0
 xcglo1p vddb 0 inlo1p fblo1p drivelo1p hold mid mid mid dido_docf_cg
 
-ifblo10p fblo10p 0 dc 45n
+ifblo10p fblo10p 0 dc 50n
 ipdlo10p vddb inlo10p dc 3n
 cpdlo10p vddb inlo10p 10p
 rpdlo10p vddb inlo10p 1g
@@ -97,11 +97,11 @@ echo "zl_err_pin_lo_na = $&zl_err_pin_lo_na"
 * least vds - vdsat over the follower's devices, diodes included
 foreach range hi lo
   let least = 1e3
-  foreach dev xreg.xamp xreg.xleadsnk xcg.xnref xcg.xcasdio xcg.xsin1 xcg.xsin2 xcg.xsin3 xcg.xsin4 xcg.xsin5 xcg.xbypsnk1 xcg.xbypsnk2 xcg.xbypsnkh xcg.xbypcas xcg.xcg xcg.xssum1 xcg.xssum2 xcg.xssum3 xcg.xsumcas xcg.xczl xcg.xczlcas xcg.xczbr xcg.xczbrcas xcg.xczhp xcg.xczhpcas xcg.xczap xcg.xczapcas
+  foreach dev xreg.xamp xreg.xleadsnk xcg.xnref1 xcg.xnref2 xcg.xcasdio xcg.xsin1 xcg.xsin2 xcg.xsinh xcg.xcg xcg.xssum1 xcg.xssum2 xcg.xssumh1 xcg.xssumh2 xcg.xsumcas xcg.xczl xcg.xczlcas xcg.xczbr xcg.xczbrcas xcg.xczhp xcg.xczhpcas xcg.xczap xcg.xczapcas
     let m = 1e3*(@n.x{$range}.{$dev}.nsg13_lv_nmos[vds] - @n.x{$range}.{$dev}.nsg13_lv_nmos[vdss])
     let least = (m lt least)*m + (m ge least)*least
   end
-  foreach dev xreg.xload xreg.xleaddio xcg.xfb1 xcg.xfb2 xcg.xfb3 xcg.xfb4 xcg.xnrefsrc xcg.xcassrc xcg.xbypdio xcg.xbypsrc xcg.xturn xcg.xtcopy xcg.xout xcg.xzl xcg.xzbr xcg.xzhp xcg.xzap
+  foreach dev xreg.xload xreg.xleaddio xcg.xfb1 xcg.xfb2 xcg.xfb3 xcg.xfb4 xcg.xnrefsrc xcg.xcassrc xcg.xturn xcg.xtcopy xcg.xout xcg.xzl xcg.xzbr xcg.xzhp xcg.xzap
     let m = 1e3*(@n.x{$range}.{$dev}.nsg13_lv_pmos[vds] - @n.x{$range}.{$dev}.nsg13_lv_pmos[vdss])
     let least = (m lt least)*m + (m ge least)*least
   end

@@ -9,7 +9,7 @@ xload gate fb vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.74p ad=1.74p ps=12.58u pd
 * lead compensation
 * The lead resistance is the 1/gm of a pmos diode whose sink copies the amplifier from the pin,
 * so the zero moves with the range current. The smallest mim keeps the gain flat up to 2 f0.
-xleadsnk lead iin vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ amplifier copy at about 1/40
+xleadsnk lead iin vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ amplifier copy at about 1/24, holds the unity gain near 7 mhz
 xleaddio lead lead vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ weak inversion, 1/gm sets the zero
 xcc gate lead cap_cmim w=7u l=7u $ smallest mim, zero near 1 mhz
 
@@ -26,33 +26,32 @@ xfb3 fb fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.
 xfb4 fb fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit
 
 * sink reference
-xnrefsrc nref fb vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half unit, ifb/8
-xnref nref nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit (ifb/8), vgs above vdsat when hot
+* The sink gate line carries about 3 pF of gates and must follow a range step within a few
+* microseconds, so its diode takes a whole fb unit into two sink units.
+xnrefsrc nref fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit, ifb/4
+xnref1 nref nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ sink unit (ifb/8), 26 um2 for a light gate line
+xnref2 nref nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ sink unit
 
 * cascode bias
 xcassrc ncas fb vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half unit, ifb/8
 xcasdio ncas ncas vss vss sg13_lv_nmos w=0.15u l=120u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ strong inversion, keeps the sink drains above vdsat
 
 * input sink
-xsin1 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit, long for matching
-xsin2 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
-xsin3 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
-xsin4 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
-xsin5 iin nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
-
-* turn node bypass
-* Two and a half sink units are mirrored back into the turn node, so the common-gate device runs
-* at 5/8 fb while the first mirror carries only 2.5/8 fb less iin. Any error of this copy lands on
-* zl, so the pair is long. Its half unit matches the half units of the cancellers.
-xbypsnk1 byplow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
-xbypsnk2 byplow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
-xbypsnkh byplow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit (ifb/16)
-xbypcas bypd ncas byplow vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ 2.5 units of current, same density
-xbypdio bypd bypd vdd vdd sg13_lv_pmos w=2.5u l=30u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ 75 um2 for 1% matching, static node
-xbypsrc turn bypd vdd vdd sg13_lv_pmos w=2.5u l=30u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ matched to the diode
+* The common-gate branch carries 2.5/8 of fb, which keeps the follower's largest output below
+* OTA2's tail in both ranges. More would let an overload rail n2 and triple the recovery. The
+* first mirror carries the whole branch, so it clips no earlier than the branch itself.
+xsin1 iin nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ sink unit
+xsin2 iin nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ sink unit
+xsinh iin nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
 
 * common-gate device
 xcg turn gate iin vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ weak inversion for gm, small gate load
+
+* overload clamp
+* Once the input exceeds the sinks, the amplifier pulls gate to ground and this pmos takes the
+* excess to ground, so the pin stays within about 0.1 V of regulation. It is off by the
+* common-gate device's vgs in normal operation. Its well sits on the pin to avoid body effect.
+xclamp vss gate iin iin sg13_lv_pmos w=1u l=0.4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 300 nA near threshold, small gate load
 
 * first mirror
 xturn turn turn vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 5 um2, vsg close to the output diode
@@ -60,10 +59,12 @@ xtcopy sum turn vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u
 
 * summing node
 * The sink takes the mirrored 2.5 units plus half a unit, so the output diode carries half a sink
-* unit plus iin and the second mirror does not invert the signal.
-xssum1 sumlow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
-xssum2 sumlow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
-xssum3 sumlow nref vss vss sg13_lv_nmos w=0.75u l=120u ng=1 as=0.218p ad=0.218p ps=2.08u pd=2.08u $ sink unit
+* unit plus iin and the second mirror does not invert the signal. Every half unit here has a
+* partner of the same width in the input sink or the canceller, so width errors cancel on zl.
+xssum1 sumlow nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ sink unit
+xssum2 sumlow nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ sink unit
+xssumh1 sumlow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, matches the input's
+xssumh2 sumlow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, matches the canceller's
 xsumcas sum ncas sumlow vss sg13_lv_nmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ three units of current, same density
 
 * output diode and copies
@@ -74,13 +75,13 @@ xzhp zhp sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.7
 xzap zap sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
 
 * bias cancellers
-xczl zllow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit, the diode bias
+xczl zllow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, the diode bias
 xczlcas zl ncas zllow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current, same density
-xczbr zbrlow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit
+xczbr zbrlow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
 xczbrcas zbr ncas zbrlow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
-xczhp zhplow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit
+xczhp zhplow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
 xczhpcas zhp ncas zhplow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
-xczap zaplow nref vss vss sg13_lv_nmos w=0.375u l=120u ng=1 as=0.109p ad=0.109p ps=1.33u pd=1.33u $ half sink unit
+xczap zaplow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
 xczapcas zap ncas zaplow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
 
 * wire loads
