@@ -22,7 +22,7 @@ vaphi aph 0 {vdd/2}
 * 10 kHz range, 2 pF photodiode, 3 nA mean
 vddl vddl 0 {vdd}
 vpdl pvl 0 {vdd}
-ifbl fbl 0 dc 45n
+ifbl fbl 0 dc 30n
 ipdl pvl pdl dc 3n ac 1
 cpdl pvl pdl 2p
 rpdl pvl pdl 1g
@@ -58,7 +58,7 @@ vinjhi10p drivehi10p reghi10p dc 0 ac 1
 iinjhi10p 0 drivehi10p dc 0 ac 0
 xcghi10p vddb 0 inhi10p fbhi10p drivehi10p hold mid mid mid dido_docf_cg
 
-ifblo1p fblo1p 0 dc 45n
+ifblo1p fblo1p 0 dc 30n
 ipdlo1p vddb inlo1p dc 3n
 cpdlo1p vddb inlo1p 1p
 rpdlo1p vddb inlo1p 1g
@@ -67,7 +67,7 @@ vinjlo1p drivelo1p reglo1p dc 0 ac 1
 iinjlo1p 0 drivelo1p dc 0 ac 0
 xcglo1p vddb 0 inlo1p fblo1p drivelo1p hold mid mid mid dido_docf_cg
 
-ifblo10p fblo10p 0 dc 45n
+ifblo10p fblo10p 0 dc 30n
 ipdlo10p vddb inlo10p dc 3n
 cpdlo10p vddb inlo10p 10p
 rpdlo10p vddb inlo10p 1g

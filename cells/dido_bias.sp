@@ -35,7 +35,7 @@ xtop out casc mid vss sg13_lv_nmos w={n*0.25u} l=4u ng={fingers} as={n*0.0725p} 
 .param tail_lo=3 tail_lo_f=1.048 tail_add=27 damp_trim=1.86 tail_trim=1.24
 .param gen_lo=3 gen_add=5
 .param master_sink=17 master_count=14 vcm_count=4
-.param fb_lo=9 fb_add=51 pc_lo=4 pc_add=6
+.param fb_lo=6 fb_add=54 pc_lo=4 pc_add=6
 
 * Every switched group has a dummy of the same gate area that is switched the other way. The
 * channel charge of a group that turns on or off would otherwise land on the bank gate, whose

@@ -9,7 +9,7 @@ xload gate fb vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.74p ad=1.74p ps=12.58u pd
 * lead compensation
 * The lead resistance is the 1/gm of a pmos diode whose sink copies the amplifier from the pin,
 * so the zero moves with the range current. The smallest mim keeps the gain flat up to 2 f0.
-xleadsnk lead iin vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ amplifier copy at about 1/24, holds the unity gain near 7 mhz
+xleadsnk lead iin vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ amplifier copy at about 1/40
 xleaddio lead lead vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ weak inversion, 1/gm sets the zero
 xcc gate lead cap_cmim w=7u l=7u $ smallest mim, zero near 1 mhz
 
