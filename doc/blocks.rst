@@ -55,7 +55,7 @@ hold at every corner.
 Follower
 --------
 
-Bench ``docf``. An ideal sink stands in for the bias tree on fb (300 nA and 45 nA), the
+Bench ``docf``. An ideal sink stands in for the bias tree on fb (300 nA and 30 nA), the
 photodiode is 2 pF with 1 GΩ and a mean of 30 nA (100 kHz range) or 3 nA (10 kHz range), and
 n1 and the output pins are held by sources.
 
@@ -66,32 +66,32 @@ n1 and the output pins are held by sources.
      - 100 kHz range
      - 10 kHz range
    * - input pin voltage
-     - 0.341 V
-     - 0.231 V
+     - 0.342 V
+     - 0.215 V
    * - input pole with 2 pF
-     - 7.7 MHz
-     - 1.17 MHz
+     - 3.4 MHz
+     - 0.35 MHz
    * - first mirror pole, output diode pole
-     - 5.7 MHz, 2.8 MHz
-     - 1.6 MHz, 0.70 MHz
+     - 6.2 MHz, 2.8 MHz
+     - 1.06 MHz, 0.64 MHz
    * - phase of zl and of the output copies at f0 and 2 f0
-     - −3.8°, −7.6°
-     - −1.5°, −3.1°
+     - −4.4°, −8.8°
+     - −2.7°, −5.4°
    * - largest gain error of a copy up to 2 f0
-     - 0.79%
-     - 0.50%
+     - 1.66%
+     - 1.19%
    * - DC error of zl, nominal
-     - 1.78 nA
-     - 0.68 nA
+     - 1.82 nA
+     - 0.92 nA
    * - DC error of zl, 30 samples (``--samples 30``)
-     - −4.6 to 13.3 nA
-     - −0.70 to 2.14 nA
+     - −4.3 to 11.5 nA
+     - 0.03 to 2.06 nA
    * - local loop phase margin, 1 pF and 10 pF photodiode
-     - 54.7°, 59.5°
-     - 63.0°, 55.7°
+     - 62.7°, 57.9°
+     - 61.5°, 61.3°
    * - supply current, fb included
-     - 2.00 uA
-     - 0.29 uA
+     - 1.83 uA
+     - 0.18 uA
 
 The DC error includes about 0.97 nA that the bench's 1 GΩ photodiode shunt takes from the mean
 (the bench also prints the error referred to the current entering the pin). The 10 kHz range
@@ -152,9 +152,10 @@ Departures from the plan
   30 samples from about 6% to 3% (σ). The larger gate load slows the tails' settling after a
   range step to 7.8 us against the plan's 5 us, and the range-step row still holds (33.6 us at
   tt, 41.8 us at ss_cold).
-- The follower's common-gate branch runs at 5/8 of fb, its first mirror carries only 2.5/8 of
-  fb less iin, and its output diode carries fb/16, so the copies are small and fast. Its supply
-  is 2.0 uA against the plan's 1.6 uA in the 100 kHz range. The lead zero of its regulating
+- The follower's common-gate branch and its first mirror both carry 2.5/8 of fb less iin, which
+  keeps its largest output below OTA2's tail, and a PMOS clamp holds the pin when the input
+  exceeds that. Its output diode carries fb/16, so the copies are small and fast. Its supply is
+  1.83 uA in the 100 kHz range. The lead zero of its regulating
   amplifier is set by a PMOS diode whose current follows the amplifier's.
 - The tail replicas drive the tail gate through an NMOS follower (see the note on the tail
   replica), and every switched finger group of the tree has a charge dummy.
