@@ -49,9 +49,9 @@ xcg turn gate iin vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u p
 
 * overload clamp
 * Once the input exceeds the sinks, the amplifier pulls gate to ground and this pmos takes the
-* excess to ground, so the pin stays within about 0.1 V of regulation. It is off by the
+* excess to ground, so the pin stays within about 0.15 V of regulation. It is off by the
 * common-gate device's vgs in normal operation. Its well sits on the pin to avoid body effect.
-xclamp vss gate iin iin sg13_lv_pmos w=1u l=0.4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 300 nA near threshold, small gate load
+xclamp vss gate iin iin sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 300 nA near threshold
 
 * first mirror
 xturn turn turn vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 5 um2, vsg close to the output diode

@@ -10,7 +10,7 @@ microseconds to reach its new current.
 
 Three changes in dido_docf remove this:
 
-- the overload clamp holds the pin within about 0.1 V of its regulated voltage before the step
+- the overload clamp holds the pin within about 0.15 V of its regulated voltage before the step
   (see the note on the pin clamp), so 10 pF no longer has to be discharged after it,
 - the sink units are 0.4 um by 64 um, at the same W/L as before, which cuts the gate line to
   about 3 pF,

@@ -10,7 +10,7 @@ OTA2's loop pair by 2.4% and f0 of the 10 kHz range by about 1.2%.
 Before the range step, the 30 nA tone on its 30 nA mean reaches 60 nA in the 10 kHz range, far
 above OTA2's tail there (about 19 nA) and above the follower's input branch, which carries 2.5/8
 of fb (9.4 nA at the typical corner). The 10 kHz range is therefore overloaded before the step
-and the band-pass output carries no tone. The pin clamp holds the input within about 0.1 V of
+and the band-pass output carries no tone. The pin clamp holds the input within about 0.15 V of
 its regulated voltage meanwhile, and the row measures from the step.
 
 An earlier version of this note gave 29 nA as the input that the 10 kHz range accepts. That was

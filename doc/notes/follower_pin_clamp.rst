@@ -10,7 +10,7 @@ come back within 2%, most of it spent pulling the pin down from there.
 The follower now has a PMOS clamp from the pin to ground whose gate is the regulating amplifier's
 output. In normal operation the clamp is held off by the common-gate device's vgs. Once the
 branch runs out, the amplifier pulls its output to ground, the clamp turns on and takes the
-excess, and the pin stays within about 0.1 V of its regulated voltage. The clamp's well sits on
+excess, and the pin stays within about 0.15 V of its regulated voltage. The clamp's well sits on
 the pin to avoid body effect.
 
 The clamp alone did not make the recovery fast. With a branch of 6/8 of fb, which would have
@@ -33,21 +33,26 @@ overload and lp's time to come within 2% of the step after each event. Figures o
      - pin, 10 kHz range
      - step settling, recovery
    * - tt
-     - 0.421 V
-     - 13.5 us, 16.9 us
-     - 0.383 V
-     - 133.8 us, 168.2 us
+     - 0.406 V
+     - 13.5 us, 16.5 us
+     - 0.360 V
+     - 133.8 us, 164.1 us
    * - ss_cold
-     - 0.477 V
-     - 14.5 us, 18.7 us
-     - 0.447 V
-     - 145.8 us, 187.8 us
+     - 0.461 V
+     - 14.5 us, 18.1 us
+     - 0.424 V
+     - 145.8 us, 181.3 us
    * - ff_hot
-     - 0.359 V
-     - 12.0 us, 14.3 us
-     - 0.302 V
-     - 120.8 us, 149.6 us
+     - 0.347 V
+     - 12.0 us, 14.1 us
+     - 0.281 V
+     - 120.8 us, 147.5 us
 
-Recovery is 1.20 to 1.29 times the in-range settling, which the rows overload_recovery_100k and
+Recovery is 1.17 to 1.25 times the in-range settling, which the rows overload_recovery_100k and
 overload_recovery_10k hold at 1.5. It is slower than the in-range step because lp returns from
 the branch's limit, several times the in-range step away.
+
+The clamp's well must sit on the pin. With the well on vdd the clamp turned on about 0.1 V
+higher and the recovery reached 1.54 times the in-range settling in the 10 kHz range at ss_cold.
+A clamp of 1 um by 0.4 um left two of 30 mismatch samples of the 100 kHz AC deck at ss_cold
+without an operating point. The 2 um by 0.5 um device converges in all of them.
