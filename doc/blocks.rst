@@ -69,17 +69,17 @@ n1 and the output pins are held by sources.
      - 0.342 V
      - 0.215 V
    * - input pole with 2 pF
-     - 3.4 MHz
+     - 3.3 MHz
      - 0.35 MHz
    * - first mirror pole, output diode pole
-     - 6.2 MHz, 2.8 MHz
-     - 1.06 MHz, 0.64 MHz
+     - 6.3 MHz, 2.8 MHz
+     - 1.04 MHz, 0.64 MHz
    * - phase of zl and of the output copies at f0 and 2 f0
-     - −4.4°, −8.8°
-     - −2.7°, −5.4°
+     - −4.4°, −8.9°
+     - −2.7°, −5.5°
    * - largest gain error of a copy up to 2 f0
-     - 1.66%
-     - 1.19%
+     - 1.68%
+     - 1.20%
    * - DC error of zl, nominal
      - 1.82 nA
      - 0.92 nA
@@ -87,8 +87,8 @@ n1 and the output pins are held by sources.
      - −4.3 to 11.5 nA
      - 0.03 to 2.06 nA
    * - local loop phase margin, 1 pF and 10 pF photodiode
-     - 62.7°, 57.9°
-     - 61.5°, 61.3°
+     - 61.8°, 57.3°
+     - 61.4°, 61.0°
    * - supply current, fb included
      - 1.83 uA
      - 0.18 uA
