@@ -35,21 +35,21 @@ input at which the pin has risen by 20 mV (the follower's own limit). Figures on
      - pin 20 mV up, 10 kHz range
    * - tt
      - 101.4 nA
-     - 108.6 nA
+     - 114.9 nA
      - 9.66 nA
-     - 11.15 nA
+     - 12.2 nA
    * - ss_cold
      - 88.4 nA
-     - 89.7 nA
+     - 91.9 nA
      - 8.11 nA
-     - 8.67 nA
+     - 9.15 nA
    * - ff_hot
-     - 87.4 nA
-     - 153.1 nA
-     - 10.6 nA
-     - 18.7 nA
+     - 87.7 nA
+     - 171.7 nA
+     - 9.58 nA
+     - 21.7 nA
 
-The pin figure marks the follower's limit at tt and ss_cold. At ff_hot the clamp takes over
+The pin figure lies close to the follower's limit at tt and ss_cold. At ff_hot the clamp takes over
 before the pin has risen by 20 mV, so that figure lies above the limit there. In the 100 kHz
 range the curvature of the core's output binds at tt, where lp's gain rises by 1% towards OTA2's
 tail, and the follower binds at ss_cold and ff_hot. In the 10 kHz range the follower binds. The
