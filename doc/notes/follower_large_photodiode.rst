@@ -14,8 +14,12 @@ Three changes in dido_docf remove this:
   (see the note on the pin clamp), so 10 pF no longer has to be discharged after it,
 - the sink units are 0.4 um by 64 um, at the same W/L as before, which cuts the gate line to
   about 3 pF,
-- the gate line's diode takes a whole fb unit (fb/4) into two sink units, so the line settles in
-  a few microseconds after the step instead of tens.
+- the gate line's diode takes a whole fb unit (fb/4) into two sink units, so the line comes
+  within 20 mV of its new level 5 us after the step and within 4 mV after 10 us (ss_cold).
+
+Before the step the clamp holds the pin at 0.34 to 0.35 V at ss_cold, close to the 0.39 V at which
+the 100 kHz range regulates it, and n2 stays off the rail because the follower passes less than
+OTA2's tail. This also shortens the range step with the 2 pF photodiode.
 
 The input branch is not sized for the 30 nA mean in the 10 kHz range. That mean is above OTA2's
 tail in that range, so the core is saturated before the step whatever the follower passes, and
