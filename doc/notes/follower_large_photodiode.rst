@@ -22,9 +22,9 @@ the 100 kHz range regulates it, and n2 stays off the rail because the follower p
 OTA2's tail. This also shortens the range step with the 2 pF photodiode.
 
 The input branch is not sized for the 30 nA mean in the 10 kHz range. That mean is above OTA2's
-tail in that range, so the core is saturated before the step whatever the follower passes, and
-a branch above the tail slows the recovery from any overload (see the note on the follower's
-input range).
+tail in that range, so no follower could pass it on to lp. A branch above the tail would drive
+the core into saturation before the step and slow the recovery from any overload (see the note
+on the follower's input range), while below the tail the excess goes to ground through the clamp.
 
 The ``settle_10p`` deck shares its body with the ``settle`` deck and changes only the photodiode.
 Figures on the schematic, ``signoff sim signoff/biquad.toml settle settle_10p --corner CORNER``:
