@@ -29,17 +29,12 @@ xpair2b vload vcm tail2b 0 sg13_lv_nmos w=40u l=2u ng=2 as=11.6p ad=11.6p ps=81.
 xtc2b tail2b nbc tu2b 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ two tc
 xtu2b tu2b nb2 0 0 sg13_lv_nmos w=8u l=16u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ two tu
 
-* mirror cascodes at half the measured tail current, one measured and 19 as gate load
+* pmos cascode at half the measured tail current, one measured and 19 as gate load
 fpcu vload pcu_source vtail1 0.5
 xpcu pcu_drain pc pcu_source vload sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ pcu
 fpcu_load vload pcu_load_source vtail1 9.5
 xpcu_load pcu_drain pc pcu_load_source vload sg13_lv_pmos w=38u l=1u ng=19 as=11.02p ad=11.02p ps=87.02u pd=87.02u $ 19 pcu
 vpcu_drain pcu_drain 0 0.6
-fncu ncu_source 0 vtail1 0.5
-xncu ncu_drain nc ncu_source 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ ncu
-fncu_load ncu_load_source 0 vtail1 9.5
-xncu_load ncu_drain nc ncu_load_source 0 sg13_lv_nmos w=19u l=1u ng=19 as=5.51p ad=5.51p ps=49.02u pd=49.02u $ 19 ncu
-vncu_drain ncu_drain 0 0.6
 
 * follower diode on fb
 xfb fb_diode fb_diode vload vload sg13_lv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ follower diode
@@ -50,12 +45,11 @@ xw_nb1 nb1 0 cparasitic c=10f
 xw_nb2 nb2 0 cparasitic c=10f
 xw_nbc nbc 0 cparasitic c=10f
 xw_pc pc 0 cparasitic c=10f
-xw_nc nc 0 cparasitic c=10f
 xw_fb fb 0 cparasitic c=10f
 xw_vcm vcm 0 cparasitic c=15f
 
 .control
-save i(vdd) i(vtail1) i(vtail2) i(vfb) v(vcm) v(tu1) v(pcu_source) v(ncu_source) v(vload)
+save i(vdd) i(vtail1) i(vtail2) i(vfb) v(vcm) v(tu1) v(pcu_source) v(vload)
 tran 10n 130u 0 20n
 
 * settled values, 10 kHz range before the step, 100 kHz range after it
@@ -76,8 +70,6 @@ meas tran tu_lo avg v(tu1) from=25u to=30u
 meas tran tu_hi avg v(tu1) from=75u to=80u
 meas tran pcu_lo avg v(pcu_source) from=25u to=30u
 meas tran pcu_hi avg v(pcu_source) from=75u to=80u
-meas tran ncu_lo avg v(ncu_source) from=25u to=30u
-meas tran ncu_hi avg v(ncu_source) from=75u to=80u
 
 * settling: last time a current sits outside 1% of its final value
 let up = (time gt 30u) * (time lt 80u)
@@ -106,8 +98,6 @@ let tu_drain_hi_mv = tu_hi * 1e3
 let tu_drain_lo_mv = tu_lo * 1e3
 let pcu_margin_hi_mv = (v(vload)[0] - pcu_hi) * 1e3
 let pcu_margin_lo_mv = (v(vload)[0] - pcu_lo) * 1e3
-let ncu_margin_hi_mv = ncu_hi * 1e3
-let ncu_margin_lo_mv = ncu_lo * 1e3
 let idd_hi_ua = -idd_hi * 1e6
 let idd_lo_ua = -idd_lo * 1e6
 let settle_up_us = settle_up * 1e6
@@ -130,8 +120,6 @@ echo "tu_drain_hi_mv = $&tu_drain_hi_mv"
 echo "tu_drain_lo_mv = $&tu_drain_lo_mv"
 echo "pcu_margin_hi_mv = $&pcu_margin_hi_mv"
 echo "pcu_margin_lo_mv = $&pcu_margin_lo_mv"
-echo "ncu_margin_hi_mv = $&ncu_margin_hi_mv"
-echo "ncu_margin_lo_mv = $&ncu_margin_lo_mv"
 echo "idd_hi_ua = $&idd_hi_ua"
 echo "idd_lo_ua = $&idd_lo_ua"
 echo "settle_up_us = $&settle_up_us"

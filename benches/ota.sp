@@ -26,9 +26,7 @@ vbc sbc 0 0.2
 ipc pc 0 {itail/2}
 xrpc pc pc spc vb sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 vpc vb spc 0.2
-inc vb nc {itail/2}
-xrnc nc nc snc 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-vnc snc 0 0.2
+vnc nc 0 0
 bvt vt 0 v={8.617333e-5*(temper+273.15)}
 
 * ota1 with n1 driven

@@ -92,12 +92,9 @@ xsrc_nb2_add nb2_sw pgate pcas vdd dido_bias_psrc n={tail_add}
 xsrc_nb2_trim nb2_sw pgate pcas vdd dido_bias_psrc n=1 f={tail_trim}
 xsrc_nbc_lo nbc pgate pcas vdd dido_bias_psrc n={gen_lo}
 xsrc_nbc_add nbc_sw pgate pcas vdd dido_bias_psrc n={gen_add}
-xsrc_nc_lo nc pgate pcas vdd dido_bias_psrc n={gen_lo}
-xsrc_nc_add nc_sw pgate pcas vdd dido_bias_psrc n={gen_add}
 xdum_nb1 nb1_dummy pgate pcas vdd dido_bias_pdummy n={tail_add+damp_trim} f={dummy_area_p}
 xdum_nb2 nb2_dummy pgate pcas vdd dido_bias_pdummy n={tail_add+tail_trim} f={dummy_area_p}
 xdum_nbc nbc_dummy pgate pcas vdd dido_bias_pdummy n={gen_add} f={dummy_area_p}
-xdum_nc nc_dummy pgate pcas vdd dido_bias_pdummy n={gen_add} f={dummy_area_p}
 
 * pmos bank switches
 xswn_nb1 nb1_sw rngi nb1_drain vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
@@ -109,17 +106,12 @@ xoff_nb2 nb2_sw rngi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p p
 xswn_nbc nbc_sw rngi nbc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
 xswp_nbc nbc_sw rngb nbc vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, low leakage
 xoff_nbc nbc_sw rngi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ clamp, minimum
-xswn_nc nc_sw rngi nc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
-xswp_nc nc_sw rngb nc vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, low leakage
-xoff_nc nc_sw rngi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ clamp, minimum
 xdon_nb1 nb1_dummy rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
 xdoff_nb1 nb1_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
 xdon_nb2 nb2_dummy rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
 xdoff_nb2 nb2_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
 xdon_nbc nbc_dummy rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
 xdoff_nbc nbc_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
-xdon_nc nc_dummy rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
-xdoff_nc nc_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
 
 * tail replicas
 * The replica tc drain drives the tu gate through a follower, so that tc stays saturated and the
@@ -139,10 +131,11 @@ xcc2 nb2_drain nb2 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
 * cascode gate generators
 xnbc_top nbc nbc nbc_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ tc current density
 xnbc_bot nbc_mid nbc vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ sets the tu drain
-xnc_top nc nc nc_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ ncu current density
-xnc_bot nc_mid nc vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ sets the ncu source
 xpc_top pc pc pc_mid vdd sg13_lv_pmos w=1.3u l=1u ng=1 as=0.38p ad=0.38p ps=3.18u pd=3.18u $ pcu current density
 xpc_bot pc_mid pc vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ sets the pcu source
+
+* The core has no nmos cascode left, so its nc line is held at vss and draws nothing.
+xnc_hold nc vdd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ minimum, on
 
 * common-mode reference, on its own mirror so that range steps on the bank gate do not reach it
 xsrc_vcm_diode vcm_gate vcm_gate vcm_gate vdd dido_bias_psrc n={vcm_count}

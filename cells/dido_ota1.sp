@@ -6,12 +6,6 @@ xmp x g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w
 xmc out pc x vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ cascode unit pcu
 .ends dido_ota1_pbranch
 
-* nmos mirror branch
-.subckt dido_ota1_nbranch vss g nc out w=1u l=4u
-xmn x g vss vss sg13_lv_nmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
-xmc out nc x vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cascode unit ncu
-.ends dido_ota1_nbranch
-
 * tail current, also used as a sink
 .subckt dido_ota1_tail vss nb nbc out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tail unit tu, 64 um2 for about 1.5% per tail
@@ -50,19 +44,25 @@ xisnk vss nb2 nbc n2 dido_ota1_tail
 xilead dib n2 cap_cmim w=21.8u l=21.8u $ 0.71 pF, feeds the rising diode into n2
 
 * output pair into bp br hp ap
+* Each output unit copies dob twice against a sink built like the tail, as the loop
+* units do. An nmos turn-around diode has too little gate-source voltage for its ncu
+* cascode in the 10 kHz range, which left the outputs with DC at zero input.
 xpo vss n1 vcm nb1 nbc doa dob dido_ota1_pair
-xdoa vdd doa pc doa dido_ota1_pbranch w=1.5u l=1.5u $ small, diode pole above 3 MHz
-xdob vdd dob pc dob dido_ota1_pbranch w=1.5u l=1.5u $ small, diode pole above 3 MHz
-xotap vdd doa pc otn dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
-xotnd vss otn nc otn dido_ota1_nbranch w=1u l=4u $ small, vgs above ncu source
-xsbp vdd dob pc bp dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
-xkbp vss otn nc bp dido_ota1_nbranch w=1u l=4u $ matches diode
-xsbr vdd dob pc br dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
-xkbr vss otn nc br dido_ota1_nbranch w=1u l=4u $ matches diode
-xshp vdd dob pc hp dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
-xkhp vss otn nc hp dido_ota1_nbranch w=1u l=4u $ matches diode
+xdoa vdd doa pc doa dido_ota1_pbranch w=1.5u l=1.5u $ balances the pair drains
+xdob vdd dob pc dob dido_ota1_pbranch w=1.5u l=1.5u $ small, diode pole above 1.5 MHz
+xsbp1 vdd dob pc bp dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
+xsbp2 vdd dob pc bp dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
+xkbp vss nb1 nbc bp dido_ota1_tail
+xsbr1 vdd dob pc br dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
+xsbr2 vdd dob pc br dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
+xkbr vss nb1 nbc br dido_ota1_tail
+xshp1 vdd dob pc hp dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
+xshp2 vdd dob pc hp dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
+xkhp vss nb1 nbc hp dido_ota1_tail
 xsap1 vdd dob pc ap dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
-xkap1 vss otn nc ap dido_ota1_nbranch w=1u l=4u $ matches diode
 xsap2 vdd dob pc ap dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
-xkap2 vss otn nc ap dido_ota1_nbranch w=1u l=4u $ matches diode
+xsap3 vdd dob pc ap dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
+xsap4 vdd dob pc ap dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
+xkap1 vss nb1 nbc ap dido_ota1_tail
+xkap2 vss nb1 nbc ap dido_ota1_tail
 .ends dido_ota1

@@ -6,12 +6,6 @@ xmp x g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w
 xmc out pc x vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ cascode unit pcu
 .ends dido_ota2_pbranch
 
-* nmos mirror branch
-.subckt dido_ota2_nbranch vss g nc out w=1u l=4u
-xmn x g vss vss sg13_lv_nmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
-xmc out nc x vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cascode unit ncu
-.ends dido_ota2_nbranch
-
 * tail current, also used as a sink
 .subckt dido_ota2_tail vss nb nbc out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tail unit tu, 64 um2 for about 1.5% per tail
@@ -38,15 +32,15 @@ xlsnk vss nb2 nbc n1 dido_ota2_tail
 xllead n2 dlb cap_cmim w=15.3u l=15.3u $ 0.35 pF, cancels the diode lag at f0
 
 * output pair into lp and hp
+* Each output unit copies one diode twice against a sink built like the tail, with no
+* nmos turn-around (see dido_ota1).
 xpo vss n2 vcm nb2 nbc doa dob dido_ota2_pair
 xdoa vdd doa pc doa dido_ota2_pbranch w=1.5u l=1.5u $ small, diode pole above 3 MHz
 xdob vdd dob pc dob dido_ota2_pbranch w=1.5u l=1.5u $ small, diode pole above 3 MHz
-xotpa vdd doa pc ona dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
-xotna vss ona nc ona dido_ota2_nbranch w=1u l=4u $ small, vgs above ncu source
-xotpb vdd dob pc onb dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
-xotnb vss onb nc onb dido_ota2_nbranch w=1u l=4u $ small, vgs above ncu source
-xslp vdd doa pc lp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
-xklp vss onb nc lp dido_ota2_nbranch w=1u l=4u $ matches diode
-xshp vdd dob pc hp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
-xkhp vss ona nc hp dido_ota2_nbranch w=1u l=4u $ matches diode
+xslp1 vdd doa pc lp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xslp2 vdd doa pc lp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xklp vss nb2 nbc lp dido_ota2_tail
+xshp1 vdd dob pc hp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xshp2 vdd dob pc hp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xkhp vss nb2 nbc hp dido_ota2_tail
 .ends dido_ota2
