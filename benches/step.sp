@@ -19,8 +19,8 @@ meas tran bp_up_max max v(s_bp) from=20u to=30u
 meas tran bp_up_min min v(s_bp) from=20u to=30u
 meas tran bp_down_max max v(s_bp) from=60u to=70u
 meas tran bp_down_min min v(s_bp) from=60u to=70u
-meas tran idd_up_max max i(vdd) from=20u to=30u
-meas tran idd_up_min min i(vdd) from=20u to=30u
+* the first 0.1 us holds the edge current of the range inverters
+meas tran idd_up_min min i(vdd) from=20.1u to=30u
 let steady_na = bp_steady*1e9
 let up_na = max(bp_up_max, -bp_up_min)*1e9
 let down_na = max(bp_down_max, -bp_down_min)*1e9

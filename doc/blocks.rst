@@ -26,7 +26,7 @@ bench sources, and each pair is driven differentially around vcm.
      - 0.2942, 0.2943, 0.2939 uS
    * - gm of the output pairs (bp, br, hp, lp units)
      - 2.949 uS
-     - 0.2947 uS
+     - 0.2927 uS
    * - excess phase at f0 of the damping, integrating and OTA2 loop units
      - −0.36°, −0.13°, −0.42°
      - +0.36°, +0.40°, +0.36°
@@ -34,14 +34,14 @@ bench sources, and each pair is driven differentially around vcm.
      - −0.57°, −0.81°, −0.84°
      - +0.84°, +0.20°, +0.66°
    * - phase of the OTA1 output units (bp, br, hp, ap) at f0 and 2 f0
-     - −1.84°, −3.69°
-     - −0.95°, −1.90°
+     - −2.23°, −4.46°
+     - −1.18°, −2.35°
    * - phase of the OTA2 output units (lp, hp) at f0 and 2 f0
-     - −1.09°, −2.18°
-     - −0.63°, −1.25°
+     - −0.81°, −1.62°
+     - −0.51°, −1.02°
    * - supply current of OTA1, OTA2
-     - 1.53, 0.96 uA
-     - 0.149, 0.093 uA
+     - 1.92, 0.96 uA
+     - 0.186, 0.093 uA
 
 The three Q-setting units cancel the lag of their PMOS diode with a lead capacitor (0.18 pF,
 0.71 pF and 0.35 pF), so their residual phase at f0 stays within 0.42° in both ranges.
@@ -128,22 +128,24 @@ Bench ``bias`` loads each output with copies of the devices that it drives in th
      - 7.8 us, 16.5 us
      -
    * - supply current
-     - 0.77 uA
-     - 0.37 uA
+     - 0.72 uA
+     - 0.35 uA
 
 Whole circuit
 -------------
 
-Bench ``five`` gives f0 = 97.27 kHz, Q = 0.998 (100 kHz range) and f0 = 9.774 kHz, Q = 1.003
-(10 kHz range), a range ratio of f0 of 9.95. Bench ``idd`` gives 5.38 uA and 0.93 uA, which
-the blocks above account for (5.26 uA and 0.90 uA). Both f0 values sit inside the centring
-windows of the Architecture (Budgets), 95.1 to 100.2 kHz and 9.70 to 9.92 kHz.
+Benches ``ac_hi`` and ``ac_lo`` give f0 = 97.38 kHz, Q = 0.998 (100 kHz range) and f0 = 9.787
+kHz, Q = 1.003 (10 kHz range), a range ratio of f0 of 9.95. Bench ``idd`` gives 5.73 uA and
+0.95 uA, which the blocks above account for (5.60 uA and 0.92 uA, with the bias tree at 0.72 uA
+and 0.35 uA now that its nc generator is gone). Both f0 values sit inside the centring windows
+of the Architecture (Budgets), 95.1 to 100.2 kHz and 9.70 to 9.92 kHz.
 
 Departures from the plan
 ------------------------
 
-- The three Q-setting units have no NMOS turn-around. Each copies its PMOS diode twice against
-  a sink built like the tail (see the note on loop units).
+- No unit has an NMOS turn-around. The three Q-setting units and the output units each copy
+  their PMOS diode twice against a sink built like the tail (see the notes on loop units and on
+  output DC at zero input). The nc line of the tree is held at vss.
 - Damping and output pairs sit on tail line nb1, and both integrating paths on nb2, so gm1 tunes
   Q at a fixed f0 (design review, R2). The tree gives nb1 a trim finger of its own in the
   100 kHz range.

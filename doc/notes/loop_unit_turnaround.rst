@@ -7,6 +7,5 @@ needs, so the turn-around left its cascode in the linear region.
 
 The loop units of dido_ota1 and dido_ota2 now copy the PMOS diode of each pair twice into the
 output node against an NMOS sink that matches the tail (the tail cell reused as a sink), so no
-NMOS turn-around remains on the three units that set f0 and Q. The output pairs keep an NMOS
-turn-around, whose diode is narrow and long (1 um by 4 um) so that its gate-source voltage stays
-above the source of its cascode.
+NMOS turn-around remains on the three units that set f0 and Q. The output units were later built
+the same way (see the note on output DC at zero input).
