@@ -49,7 +49,7 @@ xilead dib n2 cap_cmim w=21.8u l=21.8u $ 0.71 pF, feeds the rising diode into n2
 * cascode in the 10 kHz range, which left the outputs with DC at zero input.
 xpo vss n1 vcm nb1 nbc doa dob dido_ota1_pair
 xdoa vdd doa pc doa dido_ota1_pbranch w=1.5u l=1.5u $ balances the pair drains
-xdob vdd dob pc dob dido_ota1_pbranch w=1.5u l=1.5u $ small, diode pole above 1.5 MHz
+xdob vdd dob pc dob dido_ota1_pbranch w=1.5u l=1.5u $ small, ten copies keep the diode pole above 2 MHz
 xsbp1 vdd dob pc bp dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
 xsbp2 vdd dob pc bp dido_ota1_pbranch w=1.5u l=1.5u $ matches diode
 xkbp vss nb1 nbc bp dido_ota1_tail
