@@ -50,9 +50,9 @@ dB). The PMOS units were left at 1.5 um by 1.5 um. A larger copy matches better 
 of its diode pole, because dob now drives ten copies. Twice the area with a lead capacitor from
 n1 to dob (0.46 pF) held the band-pass unit's phase at 2 f0 within 0.8° in the 100 kHz range at
 all three corners, but it overcompensated the 10 kHz range (+6.2° at 2 f0) and added 9% to C1,
-which would move f0 and Q, so it was dropped. By estimate from the kit's mismatch figures, a PMOS unit of 2% σ at 10 nA per
-branch in the 10 kHz range has its diode pole near 5 f0, which no lead at hand cancels over the
-corners within the supply limit.
+which would move f0 and Q, so it was dropped. By estimate from the kit's mismatch figures, a PMOS
+unit of 2% σ at 10 nA per branch in the 10 kHz range has its diode pole near 5 f0, which no lead
+at hand cancels over the corners within the supply limit.
 
 The project row tf_gain_mismatch holds the worst of 30 samples to 1.5 dB at the typical corner. It
 is not met and stands in the pending list. Meeting it needs the follower's output copies matched
