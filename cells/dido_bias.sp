@@ -116,20 +116,17 @@ xdoff_nbc nbc_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.1
 * tail replicas
 * The replica tc drain drives the tu gate through a follower, so that tc stays saturated and the
 * replica tu drain sits where the core's does. The capacitor across the follower keeps the loop
-* close to a single pole. After a step up the replica drain would run to vdd and hold the tail
-* gate high for about 1 us, so a pmos from vcm catches it about 0.3 V above its working point.
+* close to a single pole.
 xtc1 nb1_drain nbc tail1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
 xtu1 tail1 nb1 vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
 xsf1 vdd nb1_drain nb1 vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
 xsk1 nb1 iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
 xcc1 nb1_drain nb1 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
-xcl1 vss vcm nb1_drain vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ clamp, off below vcm
 xtc2 nb2_drain nbc tail2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
 xtu2 tail2 nb2 vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
 xsf2 vdd nb2_drain nb2 vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
 xsk2 nb2 iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
 xcc2 nb2_drain nb2 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
-xcl2 vss vcm nb2_drain vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ clamp, off below vcm
 
 * cascode gate generators
 xnbc_top nbc nbc nbc_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ tc current density
