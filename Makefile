@@ -14,7 +14,7 @@ deps:
 
 # the five responses of the whole circuit at the typical corner
 main: deps
-	signoff sim $(CONFIG) five --corner tt
+	signoff sim $(CONFIG) five --corner tt --samples 0
 	signoff sim $(CONFIG) ac_hi --corner tt
 	signoff sim $(CONFIG) ac_lo --corner tt
 
@@ -38,7 +38,7 @@ plot-deps: deps
 # every committed plot, from fresh runs
 plots: plot-deps
 	rm -rf build/plots
-	signoff sim $(CONFIG) five --corner tt --out build/plots/five -j 2
+	signoff sim $(CONFIG) five --corner tt --samples 0 --out build/plots/five -j 2
 	$(PYTHON) tools/plot_five.py build/plots/five/spec/five/tt doc/five_responses.png
 
 # each block's shortest bench and the five bench at the crossings, outside CI
