@@ -97,7 +97,7 @@ echo "zl_err_pin_lo_na = $&zl_err_pin_lo_na"
 * least vds - vdsat over the follower's devices, diodes included
 foreach range hi lo
   let least = 1e3
-  foreach dev xreg.xamp xreg.xleadsnk xcg.xnref1 xcg.xnref2 xcg.xcasdio xcg.xsin1 xcg.xsin2 xcg.xsinh xcg.xcg xcg.xssum1 xcg.xssum2 xcg.xssumh1 xcg.xssumh2 xcg.xsumcas xcg.xczl xcg.xczlcas xcg.xczbr xcg.xczbrcas xcg.xczhp xcg.xczhpcas xcg.xczap xcg.xczapcas
+  foreach dev xreg.xamp xreg.xleadsnk xcg.xnref1 xcg.xnref2 xcg.xcasdio xcg.xpinrep xcg.xsin1 xcg.xsin2 xcg.xsinh xcg.xcg xcg.xssum1 xcg.xssum2 xcg.xssumh1 xcg.xssumh2 xcg.xsumcas xcg.xczl xcg.xczlcas xcg.xczbr xcg.xczbrcas xcg.xczhp xcg.xczhpcas xcg.xczap xcg.xczapcas
     let m = 1e3*(@n.x{$range}.{$dev}.nsg13_lv_nmos[vds] - @n.x{$range}.{$dev}.nsg13_lv_nmos[vdss])
     let least = (m lt least)*m + (m ge least)*least
   end

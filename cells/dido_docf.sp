@@ -33,8 +33,12 @@ xnref1 nref nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1
 xnref2 nref nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ sink unit
 
 * cascode bias
+* The sinks under the cascodes must work at the pin voltage, where the input sinks sit. The line
+* is a replica of the regulating amplifier (its vgs is the pin voltage) under a diode at the
+* cascodes' current density.
 xcassrc ncas fb vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half unit, ifb/8
-xcasdio ncas ncas vss vss sg13_lv_nmos w=0.15u l=120u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ strong inversion, keeps the sink drains above vdsat
+xcasdio ncas ncas pinrep vss sg13_lv_nmos w=0.6u l=3u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ a little denser than the cascodes, which hold their sources at the pin
+xpinrep pinrep pinrep vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ amplifier density at ifb/8
 
 * input sink
 * The common-gate branch carries 2.5/8 of fb, which keeps the follower's largest output below
@@ -45,7 +49,7 @@ xsin2 iin nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.3
 xsinh iin nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
 
 * common-gate device
-xcg turn gate iin vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ weak inversion for gm, small gate load
+xcg turn gate iin vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ weak inversion, vgs keeps the clamp off at the fast corner
 
 * overload clamp
 * Once the input exceeds the sinks, the amplifier pulls gate to ground and this pmos takes the
@@ -54,8 +58,8 @@ xcg turn gate iin vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u p
 xclamp vss gate iin iin sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 300 nA near threshold
 
 * first mirror
-xturn turn turn vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 5 um2, vsg close to the output diode
-xtcopy sum turn vdd vdd sg13_lv_pmos w=2u l=2.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matched pair
+xturn turn turn vdd vdd sg13_lv_pmos w=3.5u l=1.45u ng=1 as=1.02p ad=1.02p ps=6.58u pd=6.58u $ output diode's density at zero input, so the copy's vds equals the diode's
+xtcopy sum turn vdd vdd sg13_lv_pmos w=3.5u l=1.45u ng=1 as=1.02p ad=1.02p ps=6.58u pd=6.58u $ matched pair
 
 * summing node
 * The sink takes the mirrored 2.5 units plus half a unit, so the output diode carries half a sink
@@ -65,7 +69,7 @@ xssum1 sumlow nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps
 xssum2 sumlow nref vss vss sg13_lv_nmos w=0.4u l=64u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ sink unit
 xssumh1 sumlow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, matches the input's
 xssumh2 sumlow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, matches the canceller's
-xsumcas sum ncas sumlow vss sg13_lv_nmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ three units of current, same density
+xsumcas sum ncas sumlow vss sg13_lv_nmos w=2.8u l=3u ng=1 as=0.81p ad=0.81p ps=6.18u pd=6.18u $ 5.6 canceller currents, long against dibl
 
 * output diode and copies
 xout sum sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ 2.5 um2, long enough for a copy error under 1%
@@ -76,13 +80,13 @@ xzap zap sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.7
 
 * bias cancellers
 xczl zllow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, the diode bias
-xczlcas zl ncas zllow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current, same density
+xczlcas zl ncas zllow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ the sum cascode's density
 xczbr zbrlow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
-xczbrcas zbr ncas zbrlow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
+xczbrcas zbr ncas zbrlow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ same device
 xczhp zhplow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
-xczhpcas zhp ncas zhplow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
+xczhpcas zhp ncas zhplow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ same device
 xczap zaplow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
-xczapcas zap ncas zaplow vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ half a unit of current
+xczapcas zap ncas zaplow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ same device
 
 * wire loads
 xw_iin iin vss cparasitic c=5f
