@@ -64,8 +64,7 @@ xdum_fb fb_dummy fb_gate ncas vss dido_bias_ndummy n={fb_add*dummy_area_n}
 xdum_pc pc_dummy fb_gate ncas vss dido_bias_ndummy n={pc_add*dummy_area_n}
 
 * nmos bank switches
-xswn_fb fb rngi fb_sw vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
-xswp_fb fb rngb fb_sw vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, low leakage
+xswp_fb fb rngb fb_sw vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ fb sits low enough for a pmos alone. An nmos beside it leaked up to 10% of the 10 kHz range's fb at the fast hot corner.
 xoff_fb fb_sw rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ clamp, minimum
 xswn_pc pc rngi pc_sw vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
 xswp_pc pc rngb pc_sw vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, low leakage
