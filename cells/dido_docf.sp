@@ -72,7 +72,7 @@ xssumh2 sumlow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p p
 xsumcas sum ncas sumlow vss sg13_lv_nmos w=2.8u l=3u ng=1 as=0.81p ad=0.81p ps=6.18u pd=6.18u $ 5.6 canceller currents, long against dibl
 
 * output diode and copies
-xout sum sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ 2.5 um2, long enough for a copy error under 1%
+xout sum sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ 2.5 um2, small for the diode pole; the copies run 0.6% to 1.6% high from their drain voltage
 xzl zl sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ matched to the diode
 xzbr zbr sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
 xzhp zhp sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
@@ -80,7 +80,7 @@ xzap zap sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.7
 
 * bias cancellers
 xczl zllow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, the diode bias
-xczlcas zl ncas zllow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ the sum cascode's density
+xczlcas zl ncas zllow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ near the sum cascode's density at the half unit's real current
 xczbr zbrlow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
 xczbrcas zbr ncas zbrlow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ same device
 xczhp zhplow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit

@@ -66,31 +66,31 @@ n1 and the output pins are held by sources.
      - 100 kHz range
      - 10 kHz range
    * - input pin voltage
-     - 0.342 V
+     - 0.341 V
      - 0.215 V
    * - input pole with 2 pF
      - 3.3 MHz
      - 0.35 MHz
    * - first mirror pole, output diode pole
-     - 6.3 MHz, 2.8 MHz
+     - 10.1 MHz, 2.7 MHz
      - 1.04 MHz, 0.64 MHz
    * - phase of zl and of the output copies at f0 and 2 f0
-     - −4.4°, −8.9°
-     - −2.7°, −5.5°
+     - −4.1°, −8.4°
+     - −2.7°, −5.4°
    * - largest gain error of a copy up to 2 f0
-     - 1.68%
-     - 1.20%
+     - 2.03%
+     - 1.28%
    * - DC error of zl, nominal
-     - 1.82 nA
-     - 0.92 nA
+     - 1.28 nA
+     - 1.01 nA
    * - DC error of zl, 30 samples (``--samples 30``)
-     - −4.3 to 11.5 nA
-     - 0.03 to 2.06 nA
+     - −9.7 to 10.6 nA
+     - −0.16 to 2.09 nA
    * - local loop phase margin, 1 pF and 10 pF photodiode
-     - 61.8°, 57.3°
-     - 61.4°, 61.0°
+     - 61.9°, 57.4°
+     - 61.6°, 60.5°
    * - supply current, fb included
-     - 1.83 uA
+     - 1.82 uA
      - 0.18 uA
 
 The DC error includes about 0.97 nA that the bench's 1 GΩ photodiode shunt takes from the mean
@@ -116,8 +116,8 @@ Bench ``bias`` loads each output with copies of the devices that it drives in th
      - 10.00
      -
    * - follower bias fb
-     - 309.9 nA
-     - 46.5 nA
+     - 310.7 nA
+     - 31.0 nA
    * - vcm
      - 590.4 mV
      - 590.5 mV
@@ -157,7 +157,7 @@ Departures from the plan
 - The follower's common-gate branch and its first mirror both carry 2.5/8 of fb less iin, which
   keeps its largest output below OTA2's tail, and a PMOS clamp holds the pin when the input
   exceeds that. Its output diode carries fb/16, so the copies are small and fast. Its supply is
-  1.83 uA in the 100 kHz range. The lead zero of its regulating
+  1.82 uA in the 100 kHz range. The lead zero of its regulating
   amplifier is set by a PMOS diode whose current follows the amplifier's.
 - The tail replicas drive the tail gate through an NMOS follower (see the note on the tail
   replica), and every switched finger group of the tree has a charge dummy.

@@ -18,7 +18,9 @@ unit must absorb every DC current into n1 from its tail (about 19 nA in the 10 k
 times that in the 100 kHz range). A follower that could pass more would only push the core into
 saturation, which triples its recovery (see the note on the pin clamp). The 10 kHz range's bias
 fb is 30 nA (six fingers), so the branch stays below OTA2's tail at the fast hot corner, where
-the tree's fb in that range is about 30% above its nominal value.
+the tree's fb in that range is 23% above its nominal value (36.9 nA in bench ``out_dc``). It was
+35% above before the range switch lost its leaking NMOS (see the note on the follower's DC error
+at zero input).
 
 The ``input_range`` bench sweeps the DC input (mean plus peak) on the whole circuit and prints
 the largest input that lp follows within 1% of its line through zero and the rows' mean, and the
@@ -34,24 +36,26 @@ input at which the pin has risen by 20 mV (the follower's own limit). Figures on
      - lp within 1%, 10 kHz range
      - pin 20 mV up, 10 kHz range
    * - tt
-     - 101.4 nA
-     - 114.9 nA
-     - 9.66 nA
-     - 12.2 nA
+     - 101.6 nA
+     - 114.1 nA
+     - 9.63 nA
+     - 12.0 nA
    * - ss_cold
-     - 88.4 nA
-     - 91.9 nA
-     - 8.11 nA
-     - 9.15 nA
+     - 88.3 nA
+     - 91.7 nA
+     - 8.12 nA
+     - 9.13 nA
    * - ff_hot
-     - 87.7 nA
-     - 171.7 nA
-     - 9.58 nA
-     - 21.7 nA
+     - 123.4 nA
+     - 168.5 nA
+     - 9.44 nA
+     - 19.4 nA
 
 The pin figure lies close to the follower's limit at tt and ss_cold. At ff_hot the clamp takes over
 before the pin has risen by 20 mV, so that figure lies above the limit there. In the 100 kHz
-range the curvature of the core's output binds at tt, where lp's gain rises by 1% towards OTA2's
-tail, and the follower binds at ss_cold and ff_hot. In the 10 kHz range the follower binds. The
+range the core's output binds at tt and ff_hot, where lp leaves its line before the pin moves,
+and the follower binds at ss_cold. The ff_hot figure of the 100 kHz range
+was 87.7 nA before the repair of the follower's DC error, which had put 2.6 nA on the line
+through zero. In the 10 kHz range the follower binds. The
 rows input_range_100k and input_range_10k hold these figures at or above the inputs that the
 rows of each range apply (60 nA and 6 nA at the peak).

@@ -36,10 +36,10 @@ Figures on the schematic, ``signoff sim signoff/biquad.toml settle settle_10p --
      - 2 pF (settle_range)
      - 10 pF (settle_range_10p)
    * - tt
-     - 26.1 us
-     - 32.2 us
+     - 26.8 us
+     - 32.6 us
    * - ss_cold
-     - 27.7 us
-     - 29.2 us
+     - 28.1 us
+     - 30.9 us
 
 The first landing gave 33.6 us and 41.8 us with 2 pF.

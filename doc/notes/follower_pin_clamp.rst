@@ -34,21 +34,21 @@ overload and lp's time to come within 2% of the step after each event. Figures o
      - step settling, recovery
    * - tt
      - 0.406 V
-     - 13.5 us, 16.5 us
+     - 13.4 us, 16.4 us
      - 0.360 V
      - 133.8 us, 164.1 us
    * - ss_cold
      - 0.461 V
-     - 14.5 us, 18.1 us
+     - 14.3 us, 18.1 us
      - 0.424 V
-     - 145.8 us, 181.3 us
+     - 145.8 us, 181.8 us
    * - ff_hot
      - 0.347 V
-     - 12.0 us, 14.1 us
-     - 0.281 V
-     - 120.8 us, 147.5 us
+     - 12.0 us, 14.0 us
+     - 0.280 V
+     - 120.3 us, 145.0 us
 
-Recovery is 1.17 to 1.25 times the in-range settling, which the rows overload_recovery_100k and
+Recovery is 1.17 to 1.26 times the in-range settling, which the rows overload_recovery_100k and
 overload_recovery_10k hold at 1.5. It is slower than the in-range step because lp returns from
 the branch's limit, several times the in-range step away.
 

@@ -51,10 +51,11 @@ vds - vdsat over the cascodes of every copy, sink and tail in the core.
 Remaining DC
 ------------
 
-The outputs that carry a direct term of the follower (lp through zl, and br, hp and ap) still show
+The outputs that carry a direct term of the follower (lp through zl, and br, hp and ap) showed
 DC at zero input, up to 3.9 nA in the 100 kHz range and 1.9 nA in the 10 kHz range on lp at the
 fast corner. The bench prints the follower's own error on zl (``zl_hi_na``, ``zl_lo_na``), which
-is 3.3 nA of it in the 100 kHz range there.
+was 3.3 nA of it in the 100 kHz range there. That part has since been repaired (see the note on
+the follower's DC error at zero input).
 
 The cascodes of the diode branches are printed apart (``casc_diode_hi_mv``, ``casc_diode_lo_mv``).
 The loop units' diodes are 18 um by 2 um, and their gate-source voltage at 10 nA (0.11 V at the
