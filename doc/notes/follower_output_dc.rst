@@ -104,7 +104,7 @@ output rows' limits at every corner.
      - 1.49, 0.53, −0.91, 0.48, 1.00 nA
 
 Before the repair the same rows read, at ff_hot, lp 3.24, br 2.44 and ap 2.40 nA in the 100 kHz
-range.
+range. At ff_hot with vdd at 1.08 V (``--at vdd=1.08``) zl reads 0.31 nA and −0.05 nA.
 
 In the 10 kHz range at ff_hot the pin sits at 0.14 V in the block bench, and the sinks and the
 two diodes of the cascode line run with vds below the model's vdsat (the ``docf`` bench's
