@@ -9,7 +9,7 @@ rref iref 0 1g
 vrng rng_drive 0 pwl(0 0 30u 0 30.01u {vdd} 80u {vdd} 80.01u 0)
 rrng rng_drive rng 1k
 
-xdut vdd 0 iref rng vcm nb1 nb2 nbc pc nc fb dido_bias
+xdut vdd 0 iref rng vcm nb1 nb2 nbc pc pco fb dido_bias
 
 * tails on nb1, the first one measured
 vtail1 vload pair1 0
@@ -29,12 +29,17 @@ xpair2b vload vcm tail2b 0 sg13_lv_nmos w=40u l=2u ng=2 as=11.6p ad=11.6p ps=81.
 xtc2b tail2b nbc tu2b 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ two tc
 xtu2b tu2b nb2 0 0 sg13_lv_nmos w=8u l=16u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ two tu
 
-* pmos cascode at half the measured tail current, one measured and 19 as gate load
+* loop copy cascode at half the measured tail current, one measured and five as gate load
 fpcu vload pcu_source vtail1 0.5
-xpcu pcu_drain pc pcu_source vload sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ pcu
-fpcu_load vload pcu_load_source vtail1 9.5
-xpcu_load pcu_drain pc pcu_load_source vload sg13_lv_pmos w=38u l=1u ng=19 as=11.02p ad=11.02p ps=87.02u pd=87.02u $ 19 pcu
+xpcu pcu_drain pc pcu_source vload sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ pcu
+fpcu_load vload pcu_load_source vtail1 2.5
+xpcu_load pcu_drain pc pcu_load_source vload sg13_lv_pmos w=20u l=1u ng=5 as=5.8p ad=5.8p ps=41.16u pd=41.16u $ 5 pcu
 vpcu_drain pcu_drain 0 0.6
+
+* output copy cascodes as gate load on pco
+fpco_load vload pco_load_source vtail1 9
+xpco_load pco_drain pco pco_load_source vload sg13_lv_pmos w=28u l=1u ng=9 as=8.12p ad=8.12p ps=57.16u pd=57.16u $ 5 of 4 um and 4 of 2 um
+vpco_drain pco_drain 0 0.6
 
 * follower diode on fb
 xfb fb_diode fb_diode vload vload sg13_lv_pmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ follower diode
@@ -45,6 +50,7 @@ xw_nb1 nb1 0 cparasitic c=10f
 xw_nb2 nb2 0 cparasitic c=10f
 xw_nbc nbc 0 cparasitic c=10f
 xw_pc pc 0 cparasitic c=10f
+xw_pco pco 0 cparasitic c=10f
 xw_fb fb 0 cparasitic c=10f
 xw_vcm vcm 0 cparasitic c=15f
 

@@ -23,10 +23,12 @@ bnb2 nb2 0 v=max(0.05, min(0.7, 0.4 + 20*(v(x2)-v(xr))))
 ibc vb nbc {itail}
 xrbc nbc nbc sbc 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 vbc sbc 0 0.2
-ipc pc 0 {itail/2}
-xrpc pc pc spc vb sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-vpc vb spc 0.2
-vnc nc 0 0
+ipl pc 0 {itail/2}
+xrpd pmid pmid vb vb sg13_lv_pmos w=18u l=2u ng=1 as=5.22p ad=5.22p ps=36.58u pd=36.58u
+xrpl pc pc pmid vb sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+ipco pco 0 {itail/2}
+xrpod omid omid vb vb sg13_lv_pmos w=3u l=1.5u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xrpco pco pco omid vb sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 bvt vt 0 v={8.617333e-5*(temper+273.15)}
 
 * ota1 with n1 driven
@@ -37,7 +39,7 @@ va_bp a_bp 0 {vdd/2}
 va_br a_br 0 {vdd/2}
 va_hp a_hp 0 {vdd/2}
 va_ap a_ap 0 {vdd/2}
-xa vdda 0 a_n1 a_n2 vcm nb1 nb2 nbc pc nc a_bp a_br a_hp a_ap dido_ota1
+xa vdda 0 a_n1 a_n2 vcm nb1 nb2 nbc pc pco a_bp a_br a_hp a_ap dido_ota1
 
 * ota2 with n2 driven
 vsc vddc 0 {vdd}
@@ -45,7 +47,7 @@ vin2 c_n2 0 dc {vcmdc} ac 1
 vh1 c_n1 0 {vcmdc}
 vc_lp c_lp 0 {vdd/2}
 vc_hp c_hp 0 {vdd/2}
-xc vddc 0 c_n2 c_n1 vcm nb2 nbc pc nc c_lp c_hp dido_ota2
+xc vddc 0 c_n2 c_n1 vcm nb2 nbc pc pco c_lp c_hp dido_ota2
 
 .control
 let fzero = vector(2)

@@ -42,30 +42,24 @@ foreach high 1 0
 
   * least vds - vdsat over the cascodes of every copy, sink and tail of the core
   let least = 1e3
-  foreach dev xota1.xpd.xtail.xmtc xota1.xdsnk.xmtc xota1.xpi.xtail.xmtc xota1.xisnk.xmtc xota1.xpo.xtail.xmtc xota1.xkbp.xmtc xota1.xkbr.xmtc xota1.xkhp.xmtc xota1.xkap1.xmtc xota1.xkap2.xmtc xota2.xpl.xtail.xmtc xota2.xlsnk.xmtc xota2.xpo.xtail.xmtc xota2.xklp.xmtc xota2.xkhp.xmtc
+  foreach dev xota1.xpd.xtail.xmtc xota1.xdsnk.xmtc xota1.xpi.xtail.xmtc xota1.xisnk.xmtc xota1.xpo.xtail1.xmtc xota1.xpo.xtail2.xmtc xota1.xkbp.xmtc xota1.xkbr.xmtc xota1.xkhp.xmtc xota1.xkap1.xmtc xota1.xkap2.xmtc xota2.xpl.xtail.xmtc xota2.xlsnk.xmtc xota2.xpo.xtail.xmtc xota2.xklp.xmtc xota2.xkhp.xmtc
     let m = 1e3*(@n.xtb.xdut.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xtb.xdut.xcore.{$dev}.nsg13_lv_nmos[vdss])
     let least = (m lt least)*m + (m ge least)*least
   end
-  foreach dev xota1.xdsrc1.xmc xota1.xdsrc2.xmc xota1.xisrc1.xmc xota1.xisrc2.xmc xota1.xsbp1.xmc xota1.xsbp2.xmc xota1.xsbr1.xmc xota1.xsbr2.xmc xota1.xshp1.xmc xota1.xshp2.xmc xota1.xsap1.xmc xota1.xsap2.xmc xota1.xsap3.xmc xota1.xsap4.xmc xota2.xlsrc1.xmc xota2.xlsrc2.xmc xota2.xslp1.xmc xota2.xslp2.xmc xota2.xshp1.xmc xota2.xshp2.xmc
+  foreach dev xota1.xdsrc1.xmc xota1.xdsrc2.xmc xota1.xisrc1.xmc xota1.xisrc2.xmc xota1.xsbp.xmc xota1.xsbr.xmc xota1.xshp.xmc xota1.xsap1.xmc xota1.xsap2.xmc xota2.xlsrc1.xmc xota2.xlsrc2.xmc xota2.xslp1.xmc xota2.xslp2.xmc xota2.xshp1.xmc xota2.xshp2.xmc
     let m = 1e3*(@n.xtb.xdut.xcore.{$dev}.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.{$dev}.nsg13_lv_pmos[vdss])
     let least = (m lt least)*m + (m ge least)*least
   end
   echo "casc_{$range}_mv = $&least"
 
-  * The cascode of a diode branch only levels its diode's vds to the copies', so it is
-  * printed apart, together with that vds difference.
-  let least = 1e3
+  * No diode of the core has a cascode, so its vds against its copies' shows how well
+  * the replica lines pc and pco track it.
   let worst = 0
-  foreach dev xota1.xdda.xmc xota1.xddb.xmc xota1.xdia.xmc xota1.xdib.xmc xota1.xdoa.xmc xota1.xdob.xmc xota2.xdla.xmc xota2.xdlb.xmc xota2.xdoa.xmc xota2.xdob.xmc
-    let m = 1e3*(@n.xtb.xdut.xcore.{$dev}.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.{$dev}.nsg13_lv_pmos[vdss])
-    let least = (m lt least)*m + (m ge least)*least
-  end
-  echo "casc_diode_{$range}_mv = $&least"
   let m = 1e3*abs(@n.xtb.xdut.xcore.xota1.xddb.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota1.xdsrc1.xmp.nsg13_lv_pmos[vds])
   let worst = (m gt worst)*m + (m le worst)*worst
   let m = 1e3*abs(@n.xtb.xdut.xcore.xota1.xdia.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota1.xisrc1.xmp.nsg13_lv_pmos[vds])
   let worst = (m gt worst)*m + (m le worst)*worst
-  let m = 1e3*abs(@n.xtb.xdut.xcore.xota1.xdob.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota1.xsbp1.xmp.nsg13_lv_pmos[vds])
+  let m = 1e3*abs(@n.xtb.xdut.xcore.xota1.xdob.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota1.xsbp.xmp.nsg13_lv_pmos[vds])
   let worst = (m gt worst)*m + (m le worst)*worst
   let m = 1e3*abs(@n.xtb.xdut.xcore.xota2.xdlb.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota2.xlsrc1.xmp.nsg13_lv_pmos[vds])
   let worst = (m gt worst)*m + (m le worst)*worst

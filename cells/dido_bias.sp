@@ -26,7 +26,7 @@ xbot mid gate vss vss sg13_lv_nmos w={n*0.0375u} l=160u ng={fingers} as={n*0.011
 xtop out casc mid vss sg13_lv_nmos w={n*0.25u} l=4u ng={fingers} as={n*0.0725p} ad={n*0.0725p} ps={2*(n*0.25u+fingers*0.29u)} pd={2*(n*0.25u+fingers*0.29u)} $ cascode area, w/l over 16
 .ends dido_bias_ndummy
 
-.subckt dido_bias vdd vss iref rng vcm nb1 nb2 nbc pc nc fb
+.subckt dido_bias vdd vss iref rng vcm nb1 nb2 nbc pc pco fb
 
 * finger counts, the 10 kHz range uses the lo group and the 100 kHz range adds the add group
 * The lo fingers are widened and the trim finger set so that the nominal f0 of each range sits
@@ -35,7 +35,7 @@ xtop out casc mid vss sg13_lv_nmos w={n*0.25u} l=4u ng={fingers} as={n*0.0725p} 
 .param tail_lo=3 tail_lo_f=1.048 tail_add=27 damp_trim=1.86 tail_trim=1.24
 .param gen_lo=3 gen_add=5
 .param master_sink=17 master_count=14 vcm_count=4
-.param fb_lo=6 fb_add=54 pc_lo=4 pc_add=6
+.param fb_lo=6 fb_add=54
 
 * Every switched group has a dummy of the same gate area that is switched the other way. The
 * channel charge of a group that turns on or off would otherwise land on the bank gate, whose
@@ -58,22 +58,14 @@ xsnk_pcas pcas iref iref vss dido_bias_nsnk n=2
 * range-scaled nmos outputs, on a gate line of their own
 xsnk_fb_lo fb fb_gate ncas vss dido_bias_nsnk n={fb_lo}
 xsnk_fb_add fb_sw fb_gate ncas vss dido_bias_nsnk n={fb_add}
-xsnk_pc_lo pc fb_gate ncas vss dido_bias_nsnk n={pc_lo}
-xsnk_pc_add pc_sw fb_gate ncas vss dido_bias_nsnk n={pc_add}
 xdum_fb fb_dummy fb_gate ncas vss dido_bias_ndummy n={fb_add*dummy_area_n}
-xdum_pc pc_dummy fb_gate ncas vss dido_bias_ndummy n={pc_add*dummy_area_n}
 
 * nmos bank switches
 xswn_fb fb rngi fb_sw vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
 xswp_fb fb rngb fb_sw vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, low leakage
 xoff_fb fb_sw rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ clamp, minimum
-xswn_pc pc rngi pc_sw vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
-xswp_pc pc rngb pc_sw vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, low leakage
-xoff_pc pc_sw rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ clamp, minimum
 xdon_fb fb_dummy rngi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
 xdoff_fb fb_dummy rngi vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
-xdon_pc pc_dummy rngi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
-xdoff_pc pc_dummy rngi vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
 
 * cascode gate lines
 xpcas pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ vsg of a top plus 0.2 V
@@ -131,11 +123,21 @@ xcc2 nb2_drain nb2 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
 * cascode gate generators
 xnbc_top nbc nbc nbc_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ tc current density
 xnbc_bot nbc_mid nbc vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ sets the tu drain
-xpc_top pc pc pc_mid vdd sg13_lv_pmos w=1.3u l=1u ng=1 as=0.38p ad=0.38p ps=3.18u pd=3.18u $ pcu current density
-xpc_bot pc_mid pc vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ sets the pcu source
 
-* The core has no nmos cascode left, so its nc line is held at vss and draws nothing.
-xnc_hold nc vdd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ minimum, on
+* cascode lines, each a replica of a diode of the core and its copies' cascode at an eighth of a tail
+* No diode of the core carries a cascode, so pc and pco must put the copies' drains at their
+* diode's own vsg in both ranges and at every corner. pc serves the loop units and pco the
+* output units, which leaves the core's nc port.
+* Each replica diode has less W/L than its core diode's density, which offsets the narrow-width
+* shift of the small replica devices. The two sizes give the least output DC over tt, ss_cold and ff_hot.
+xpc_tu pc_tu nb2 vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ tu at an eighth
+xpc_tc pc nbc pc_tu vss sg13_lv_nmos w=0.25u l=1u ng=1 as=0.073p ad=0.073p ps=1.08u pd=1.08u $ tc at an eighth
+xpc_diode pc_mid pc_mid vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ loop diode density less a narrow-width offset
+xpc_casc pc pc pc_mid vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ loop pcu density
+xpco_tu pco_tu nb1 vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ tu at an eighth
+xpco_tc pco nbc pco_tu vss sg13_lv_nmos w=0.25u l=1u ng=1 as=0.073p ad=0.073p ps=1.08u pd=1.08u $ tc at an eighth
+xpco_diode pco_mid pco_mid vdd vdd sg13_lv_pmos w=0.75u l=3.5u ng=1 as=0.22p ad=0.22p ps=2.08u pd=2.08u $ output diode density less a narrow-width offset
+xpco_casc pco pco pco_mid vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ output pcu density
 
 * common-mode reference, on its own mirror so that range steps on the bank gate do not reach it
 xsrc_vcm_diode vcm_gate vcm_gate vcm_gate vdd dido_bias_psrc n={vcm_count}

@@ -1,10 +1,15 @@
 * dido_ota2
 
 * pmos mirror branch
-.subckt dido_ota2_pbranch vdd g pc out w=1.5u l=1.5u
+.subckt dido_ota2_pbranch vdd g pc out w=1.5u l=1.5u wc=4u
 xmp x g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
-xmc out pc x vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ cascode unit pcu
+xmc out pc x vdd sg13_lv_pmos w={wc} l=1u ng=1 as={wc*0.29u} ad={wc*0.29u} ps={2*(wc+0.29u)} pd={2*(wc+0.29u)} $ cascode unit pcu, 4 um for half a tail
 .ends dido_ota2_pbranch
+
+* pmos diode without a cascode
+.subckt dido_ota2_pdiode vdd g w=18u l=2u
+xmp g g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
+.ends dido_ota2_pdiode
 
 * tail current, also used as a sink
 .subckt dido_ota2_tail vss nb nbc out
@@ -19,13 +24,14 @@ xma da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58
 xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
 .ends dido_ota2_pair
 
-.subckt dido_ota2 vdd vss n2 n1 vcm nb2 nbc pc nc lp hp
+.subckt dido_ota2 vdd vss n2 n1 vcm nb2 nbc pc pco lp hp
 
 * loop pair into n1
-* Same loop unit as in dido_ota1, two diode copies against a tail-matched sink.
+* Same loop unit as in dido_ota1, two diode copies against a tail-matched sink,
+* with an uncascoded diode under the pc replica line.
 xpl vss n2 vcm nb2 nbc dla dlb dido_ota2_pair
-xdla vdd dla pc dla dido_ota2_pbranch w=18u l=2u $ 36 um2, about 2% per mirror
-xdlb vdd dlb pc dlb dido_ota2_pbranch w=18u l=2u $ 36 um2, about 2% per mirror
+xdla vdd dla dido_ota2_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
+xdlb vdd dlb dido_ota2_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xlsrc1 vdd dlb pc n1 dido_ota2_pbranch w=18u l=2u $ matches diode
 xlsrc2 vdd dlb pc n1 dido_ota2_pbranch w=18u l=2u $ matches diode
 xlsnk vss nb2 nbc n1 dido_ota2_tail
@@ -33,14 +39,14 @@ xllead n2 dlb cap_cmim w=15.3u l=15.3u $ 0.35 pF, cancels the diode lag at f0
 
 * output pair into lp and hp
 * Each output unit copies one diode twice against a sink built like the tail, with no
-* nmos turn-around (see dido_ota1).
+* nmos turn-around and an uncascoded diode, as in dido_ota1.
 xpo vss n2 vcm nb2 nbc doa dob dido_ota2_pair
-xdoa vdd doa pc doa dido_ota2_pbranch w=1.5u l=1.5u $ small, diode pole above 3 MHz
-xdob vdd dob pc dob dido_ota2_pbranch w=1.5u l=1.5u $ small, diode pole above 3 MHz
-xslp1 vdd doa pc lp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
-xslp2 vdd doa pc lp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xdoa vdd doa dido_ota2_pdiode w=3u l=1.5u $ 4.5 um2, the density of the ota1 output diode
+xdob vdd dob dido_ota2_pdiode w=3u l=1.5u $ 4.5 um2, the density of the ota1 output diode
+xslp1 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode
+xslp2 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode
 xklp vss nb2 nbc lp dido_ota2_tail
-xshp1 vdd dob pc hp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
-xshp2 vdd dob pc hp dido_ota2_pbranch w=1.5u l=1.5u $ matches diode
+xshp1 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode
+xshp2 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode
 xkhp vss nb2 nbc hp dido_ota2_tail
 .ends dido_ota2
