@@ -19,37 +19,40 @@ bench sources, and each pair is driven differentially around vcm.
      - 100 kHz range
      - 10 kHz range
    * - slope factor n of the input pair
-     - 1.240
-     - 1.225
+     - 1.243
+     - 1.227
    * - gm of the damping pair, integrating pair (OTA1), loop pair (OTA2)
-     - 2.993, 2.993, 2.990 uS
-     - 0.2942, 0.2943, 0.2939 uS
-   * - gm of the output pairs (bp, br, hp, lp units)
-     - 2.949 uS
-     - 0.2927 uS
+     - 2.987, 2.987, 2.984 uS
+     - 0.2938, 0.2938, 0.2934 uS
+   * - gm of the output units (OTA1 bp, br, hp and OTA2 lp)
+     - 2.953, 2.958 uS
+     - 0.2926, 0.2930 uS
    * - excess phase at f0 of the damping, integrating and OTA2 loop units
-     - −0.36°, −0.13°, −0.42°
-     - +0.36°, +0.40°, +0.36°
+     - −0.15°, −0.26°, −0.53°
+     - +0.64°, +0.36°, +0.33°
    * - the same at 2 f0
-     - −0.57°, −0.81°, −0.84°
-     - +0.84°, +0.20°, +0.66°
+     - −0.13°, −1.08°, −1.04°
+     - +1.41°, +0.12°, +0.58°
    * - phase of the OTA1 output units (bp, br, hp, ap) at f0 and 2 f0
-     - −2.23°, −4.46°
-     - −1.18°, −2.35°
+     - −1.96°, −3.91°
+     - −1.22°, −2.43°
    * - phase of the OTA2 output units (lp, hp) at f0 and 2 f0
-     - −0.81°, −1.62°
-     - −0.51°, −1.02°
+     - −1.15°, −2.29°
+     - −0.76°, −1.52°
    * - supply current of OTA1, OTA2
-     - 1.92, 0.96 uA
-     - 0.186, 0.093 uA
+     - 2.11, 0.96 uA
+     - 0.205, 0.093 uA
 
 The three Q-setting units cancel the lag of their PMOS diode with a lead capacitor (0.18 pF,
-0.71 pF and 0.35 pF), so their residual phase at f0 stays within 0.42° in both ranges.
+0.71 pF and 0.35 pF), so their residual phase at f0 stays within 0.64° in both ranges. OTA1's
+output pair runs at twice the damping tail and each output takes one 9 um² copy per tail. No
+diode has a cascode, and the copies' cascodes sit on the replica lines pc (loop units) and pco
+(output units) from the bias tree. The bench holds pc and pco with replicas of its own.
 
 Bench ``core`` closes the loop with the same stand-ins and a current source on n1. It gives
-f0 = 97.79 kHz, Q = 0.996 (100 kHz range) and f0 = 9.555 kHz, Q = 0.979 (10 kHz range) for
+f0 = 97.02 kHz, Q = 1.001 (100 kHz range) and f0 = 9.516 kHz, Q = 0.982 (10 kHz range) for
 a tail ratio of 10.3 set in the bench. Raising the damping tail nb1 alone by 44% moves f0 by
-+0.44% and brings Q to 0.696 (ideal 1/1.44 = 0.694), which the rows gm1_step_f0 and gm1_step_q
++0.42% and brings Q to 0.700 (ideal 1/1.44 = 0.694), which the rows gm1_step_f0 and gm1_step_q
 hold at every corner.
 
 Follower
@@ -125,11 +128,11 @@ Bench ``bias`` loads each output with copies of the devices that it drives in th
      - 184 mV
      - 163 mV
    * - settling of the tails after a range step up, down
-     - 7.8 us, 16.5 us
+     - 8.0 us, 18.8 us
      -
    * - supply current
-     - 0.72 uA
-     - 0.35 uA
+     - 0.71 uA
+     - 0.33 uA
 
 Whole circuit
 -------------
@@ -143,9 +146,12 @@ of the Architecture (Budgets), 95.1 to 100.2 kHz and 9.70 to 9.92 kHz.
 Departures from the plan
 ------------------------
 
-- No unit has an NMOS turn-around. The three Q-setting units and the output units each copy
-  their PMOS diode twice against a sink built like the tail (see the notes on loop units and on
-  output DC at zero input). The nc line of the tree is held at vss.
+- No unit has an NMOS turn-around. The three Q-setting units and OTA2's output units each copy
+  their PMOS diode twice against a sink built like the tail, and OTA1's output pair runs at twice
+  its tail with one copy per output and tail (see the notes on loop units, on output DC at zero
+  input and on gain error under mismatch).
+- No diode has a cascode. The copies' cascodes sit on replica lines from the tree, pc for the
+  loop units and pco for the output units, and pco reaches the core on its nc port.
 - Damping and output pairs sit on tail line nb1, and both integrating paths on nb2, so gm1 tunes
   Q at a fixed f0 (design review, R2). The tree gives nb1 a trim finger of its own in the
   100 kHz range.

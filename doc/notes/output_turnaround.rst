@@ -48,19 +48,48 @@ vds - vdsat over the cascodes of every copy, sink and tail in the core.
      - 129 mV, 213 mV
      - +0.19 nA, +0.53 nA
 
+Diodes without a cascode
+------------------------
+
+The cascodes of the diode branches then limited the output DC in the 10 kHz range. The loop
+units' diodes are 18 um by 2 um at 10 nA, and their gate-source voltage (0.11 V at the fast
+corner and 70 °C) is too small to hold a cascode in saturation above a diode whose drain must
+sit where its copies' drains sit. Those cascodes ran at up to −128 mV of margin, the diodes'
+drains sat up to 108 mV below their copies', the loop copies ran 1.7% to 2.7% high, and the
+integrating unit's offset moved v1. At ff_hot bp read 0.53 nA and hp −0.91 nA in the 10 kHz
+range against ±0.15 nA (rows dc_bp_10k and dc_hp_10k).
+
+No diode of the core has a cascode now. A diode's drain sits at its own vsg, and the copies'
+cascode gate line is a replica of that diode under a replica of the copies' cascode, so the
+copies' drains sit at the same vsg in both ranges and at every corner. Two such lines come from
+dido_bias, each on an eighth of a tail current taken from the tail line. pc follows the loop
+diodes and pco the output diodes. pco reaches the core on its nc port. The old pc generator on
+the fb gate line was taken out.
+
+The replica devices at an eighth of a tail are narrow (0.25 um to 1 um), and their narrow-width
+shift left the copies' drains 17 to 46 mV below their diodes'. The replica diodes are therefore
+drawn with less W/L than the density of the core's diodes. Their sizes were set for the least
+output DC over the three corners.
+
+Attempts on rows dc_bp_10k and dc_hp_10k, bench ``out_dc`` on the schematic:
+
+1. Loop diodes without a cascode under the pc replica, output diodes still cascoded on the old
+   generator. At ff_hot bp read −0.11 nA and hp +0.40 nA in the 10 kHz range, and the output
+   diodes' cascodes now sat at −115 mV (their W/L 4 gives less vsg than the former W/L 1 unit).
+   Not enough for hp.
+2. Output diodes also without a cascode, under pco, with the replica devices at the core's
+   densities. The copies' drains sat 17 to 46 mV below their diodes'. At ff_hot bp read
+   −0.27 nA in the 10 kHz range, and at ss_cold −1.55 nA in the 100 kHz range. Dropped.
+3. As 2, with the replica diodes narrowed against the narrow-width shift, and the loop copies'
+   cascodes at 4 um (1 um in the replica) for more headroom at ss_cold. At ff_hot in the 10 kHz
+   range a loop replica diode of 2 um, 3 um and 4 um by 2 um gave bp +0.17, +0.12 and −0.015 nA
+   and hp −0.51, −0.31 and −0.055 nA. The 4 um replica was kept.
+
+RESULTS_TABLE
+
 Remaining DC
 ------------
 
 The outputs that carry a direct term of the follower (lp through zl, and br, hp and ap) still show
-DC at zero input, up to 3.9 nA in the 100 kHz range and 1.9 nA in the 10 kHz range on lp at the
-fast corner. The bench prints the follower's own error on zl (``zl_hi_na``, ``zl_lo_na``), which
-is 3.3 nA of it in the 100 kHz range there.
-
-The cascodes of the diode branches are printed apart (``casc_diode_hi_mv``, ``casc_diode_lo_mv``).
-The loop units' diodes are 18 um by 2 um, and their gate-source voltage at 10 nA (0.11 V at the
-fast corner and 70 °C) is too small for a cascoded diode, so their cascodes stay in the linear
-region and the diode's drain sits up to 108 mV below its copies' (``diode_vds_lo_mv``). The loop
-copies then run 1.7% to 2.7% high in the 10 kHz range at that corner, and the integrating unit's
-offset moves v1, which is the 0.53 nA on bp there. Mending this needs the loop units' diodes
-without a cascode and a pc line that follows their gate-source voltage, which changes the units
-that set f0 and Q, so it was not done here.
+DC at zero input. The bench prints the follower's own error on zl (``zl_hi_na``, ``zl_lo_na``),
+and the pending list gives each of those rows its figure.

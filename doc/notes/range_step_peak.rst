@@ -35,3 +35,15 @@ The project rows step_peak_up and step_peak_down hold both peaks to 60 nA, twice
 range's full scale. step_peak_up is not met and stands in the pending list. Beyond the tail
 overshoot, the loop units' sinks run ahead of their copies while the tail current rises tenfold, so
 a tail line that rises at the pace of the slowest diode is also needed.
+
+After the follower's repairs were merged, the peak read 190 nA at tt with the supply current at
+10.9 uA (bench ``step``, schematic). With the output units and the replica cascode lines of the
+second round it reads 170 nA and 11.0 uA. Those changes were not aimed at the peak, and which of
+them lowered it was not separated.
+
+One more small change was tried on a scratch copy: a capacitor from each replica drain
+(nb1_drain, nb2_drain) to vss, so that the drain rises more slowly after the step. 0.3 pF gave a
+peak of 145 nA (supply peak 9.8 uA) and 1 pF gave 97 nA (8.0 uA), but with 1 pF the tails took
+23.3 us to settle after a step up and 37.1 us after a step down (bench ``bias``, tt) instead of
+8.0 us and 18.8 us, which eats into the range settling rows. Neither reaches 60 nA, so the
+capacitors were not kept, and the row stays in the pending list.
