@@ -14,9 +14,8 @@ branch in the 10 kHz range.
 Each output unit now works like the loop units. It copies the PMOS diode of its output pair twice
 into the pin against a sink built like the tail (the tail cell on nb1 or nb2 with nbc), so the
 core has no NMOS cascode left on a mirror. Its gain is set by the PMOS copies alone, and the sink
-carries DC only. The nc line of the bias tree had no load left, so its generator was taken out and
-the line is held at vss. The core still has the nc port, which can be dropped when the core is
-drawn.
+carries DC only. The nc line of the bias tree had no load left, so its generator was taken out.
+The core's nc port now carries the output units' cascode line pco (see below).
 
 The supply current at the typical corner in the 100 kHz range rose from 5.38 uA to 5.73 uA (bench
 ``idd``, schematic). Each of the seven output units now carries its whole tail current from vdd
@@ -82,10 +81,40 @@ Attempts on rows dc_bp_10k and dc_hp_10k, bench ``out_dc`` on the schematic:
    −0.27 nA in the 10 kHz range, and at ss_cold −1.55 nA in the 100 kHz range. Dropped.
 3. As 2, with the replica diodes narrowed against the narrow-width shift, and the loop copies'
    cascodes at 4 um (1 um in the replica) for more headroom at ss_cold. At ff_hot in the 10 kHz
-   range a loop replica diode of 2 um, 3 um and 4 um by 2 um gave bp +0.17, +0.12 and −0.015 nA
-   and hp −0.51, −0.31 and −0.055 nA. The 4 um replica was kept.
+   range a loop replica diode of 3 um and 4 um by 2 um gave bp +0.12 and −0.015 nA and hp −0.31
+   and −0.055 nA (2 um, with the replica cascode still at 0.5 um, gave +0.20 and −0.46 nA). The
+   4 um replica was kept.
 
-RESULTS_TABLE
+Figures of bench ``out_dc`` on the schematic after attempt 3, with the first round's in
+parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bp, 100 kHz and 10 kHz range
+     - hp, 100 kHz and 10 kHz range
+     - Cascode margin, 100 kHz and 10 kHz range
+   * - tt
+     - −1.02 (−0.82) nA, −0.090 (−0.059) nA
+     - +0.28 (−0.01) nA, +0.033 (−0.003) nA
+     - 149 mV, 239 mV
+   * - ss_cold
+     - −1.26 (−0.86) nA, −0.100 (−0.070) nA
+     - +0.62 (+0.57) nA, +0.081 (+0.071) nA
+     - 28 mV, 104 mV
+   * - ff_hot
+     - −0.63 (−0.04) nA, −0.015 (+0.53) nA
+     - −0.07 (−1.53) nA, −0.055 (−0.91) nA
+     - 136 mV, 228 mV
+
+The cascode margin at ss_cold in the 100 kHz range (28 mV, 148 mV before) belongs to the loop
+copies' cascodes, whose drains now sit at the loop diodes' vsg rather than lower. The replicas
+still leave the copies' drains up to 44 mV below their diodes' at ss_cold and up to 18 mV above
+them at ff_hot, because the narrow-width shift itself moves with the corner. At ss_cold in the
+100 kHz range that moves lp by −0.75 nA against the first round (−2.83 nA against −2.08 nA), and
+br and ap with it. Replicas at a larger share of the tail would track better, at 24 nA each in
+the 100 kHz range for every doubling.
 
 Remaining DC
 ------------
