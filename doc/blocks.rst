@@ -137,11 +137,11 @@ Bench ``bias`` loads each output with copies of the devices that it drives in th
 Whole circuit
 -------------
 
-Benches ``ac_hi`` and ``ac_lo`` give f0 = 97.38 kHz, Q = 0.998 (100 kHz range) and f0 = 9.787
-kHz, Q = 1.003 (10 kHz range), a range ratio of f0 of 9.95. Bench ``idd`` gives 5.73 uA and
-0.95 uA, which the blocks above account for (5.60 uA and 0.92 uA, with the bias tree at 0.72 uA
-and 0.35 uA now that its nc generator is gone). Both f0 values sit inside the centring windows
-of the Architecture (Budgets), 95.1 to 100.2 kHz and 9.70 to 9.92 kHz.
+Bench ``five`` gives f0 = 97.00 kHz, Q = 1.008 (100 kHz range) and f0 = 9.732 kHz, Q = 1.010
+(10 kHz range), a range ratio of f0 of 9.97. Bench ``idd`` gives 5.75 uA and 0.84 uA, which the
+blocks above account for (5.61 uA and 0.81 uA, with the bias tree at 0.71 uA and 0.33 uA). Both
+f0 values sit inside the centring windows of the Architecture (Budgets), 95.1 to 100.2 kHz and
+9.70 to 9.92 kHz, the 10 kHz range close to its lower end.
 
 Departures from the plan
 ------------------------
