@@ -60,10 +60,11 @@ range against ±0.15 nA (rows dc_bp_10k and dc_hp_10k).
 
 No diode of the core has a cascode now. A diode's drain sits at its own vsg, and the copies'
 cascode gate line is a replica of that diode under a replica of the copies' cascode, so the
-copies' drains sit at the same vsg in both ranges and at every corner. Two such lines come from
+copies' drains follow that vsg in both ranges and at every corner. Two such lines come from
 dido_bias, each on an eighth of a tail current taken from the tail line. pc follows the loop
 diodes and pco the output diodes. pco reaches the core on its nc port. The old pc generator on
-the fb gate line was taken out.
+the fb gate line was taken out. The two lines draw 24 nA each in the 100 kHz range and 2.4 nA
+each in the 10 kHz range, against the 50 nA and 20 nA of the old generator.
 
 The replica devices at an eighth of a tail are narrow (0.25 um to 1 um), and their narrow-width
 shift left the copies' drains 17 to 46 mV below their diodes'. The replica diodes are therefore
