@@ -65,7 +65,7 @@ xilead dib n2 cap_cmim w=21.8u l=21.8u $ 0.71 pF, feeds the rising diode into n2
 * Each output unit copies dob against a sink built like the tail, as the loop
 * units do. The pair runs at twice the damping tail, so every output takes one
 * copy of dob per tail. Units of 9 um2 match about twice as well as the former
-* 2.25 um2 pairs, and the doubled current holds the diode pole where it was.
+* pairs of 2.25 um2 copies, and the doubled current holds the diode pole where it was.
 * Like the loop diodes, the output diodes carry no cascode, and their copies'
 * cascodes sit on pco, a replica of these diodes that arrives on the core's nc port.
 xpo vss n1 vcm nb1 nbc doa dob dido_ota1_pair2

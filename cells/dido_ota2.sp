@@ -43,10 +43,10 @@ xllead n2 dlb cap_cmim w=15.3u l=15.3u $ 0.35 pF, cancels the diode lag at f0
 xpo vss n2 vcm nb2 nbc doa dob dido_ota2_pair
 xdoa vdd doa dido_ota2_pdiode w=3u l=1.5u $ 4.5 um2, the density of the ota1 output diode
 xdob vdd dob dido_ota2_pdiode w=3u l=1.5u $ 4.5 um2, the density of the ota1 output diode
-xslp1 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode
-xslp2 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode
+xslp1 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode, cascode at the pco density
+xslp2 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode, cascode at the pco density
 xklp vss nb2 nbc lp dido_ota2_tail
-xshp1 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode
-xshp2 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode
+xshp1 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode, cascode at the pco density
+xshp2 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u $ matches diode, cascode at the pco density
 xkhp vss nb2 nbc hp dido_ota2_tail
 .ends dido_ota2
