@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run each block's shortest bench and the five-output bench at the crossings, and write doc/crossings.rst.
+"""Run each block's shortest bench, the five-output bench and the output DC bench at the crossings, and write doc/crossings.rst.
 
 Usage: python3 tools/crossings.py [OUTPUT.rst]
 """
@@ -30,10 +30,13 @@ BLOCKS = [
                            "pole_in_hi_mhz", "pole_diode_hi_mhz", "pm_hi_1p_deg", "pm_hi_10p_deg",
                            "pm_lo_1p_deg", "pm_lo_10p_deg", "idd_hi_ua"]),
     ("dido_bias", "bias", ["tail_ratio_nb1", "tail_ratio_nb2", "fb_hi_na", "fb_lo_na", "vcm_step_mv",
-                           "tu_drain_lo_mv", "pcu_margin_lo_mv", "ncu_margin_lo_mv", "settle_up_us",
+                           "tu_drain_lo_mv", "pcu_margin_hi_mv", "pcu_margin_lo_mv", "settle_up_us",
                            "idd_hi_ua"]),
     ("dido_biquad", "five", ["f0_hi_khz", "q_hi", "f0_lo_khz", "q_lo", "gain_err_db", "phase_err_deg",
                              "op_n1_mv", "op_n2_mv"]),
+    ("dido_biquad", "out_dc", ["lp_hi_na", "bp_hi_na", "hp_hi_na", "br_hi_na", "ap_hi_na", "lp_lo_na",
+                               "bp_lo_na", "hp_lo_na", "br_lo_na", "ap_lo_na", "zl_hi_na", "zl_lo_na",
+                               "casc_hi_mv", "casc_lo_mv"]),
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
@@ -168,8 +171,8 @@ def main(argv):
         "Crossings",
         "=========",
         "",
-        "Each block's shortest bench and the whole circuit's five-output bench are run once at the",
-        "crossings below, on the schematic, outside continuous integration. A crossing pairs a process",
+        "Each block's shortest bench and the whole circuit's five-output and output DC benches are run",
+        "once at the crossings below, on the schematic, outside continuous integration. A crossing pairs a process",
         "corner of the MOS devices with a supply, temperature or passive corner that no sign-off corner",
         "pairs it with, and ss_cold is the slow and cold sign-off corner itself. Rows without a corner",
         "list are judged at each crossing by the sign-off command,",
