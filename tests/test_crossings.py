@@ -59,3 +59,23 @@ def test_a_missed_row_is_marked_on_its_own_block(project, monkeypatch):
     assert text.count("**misses** unit_phase_loop2_hi") == 4
     ota1 = text.split("   * - dido_ota2")[0]
     assert "**misses**" not in ota1 and "unit_phase_damp_hi" in ota1
+
+
+def test_a_missed_row_alone_is_no_failed_run(project, monkeypatch):
+    rows = {"dc_lp_100k": ("missed on the schematic", "-2.7 nA")}
+    monkeypatch.setattr(crossings, "simulate", lambda bench, corner: (1 if bench == "out_dc" else 0,
+                                                                       rows if bench == "out_dc" else {},
+                                                                       every_figure(bench)))
+    target = project / "crossings.rst"
+    assert crossings.main([str(target)]) == 0
+    text = target.read_text()
+    assert "**run failed**" not in text
+    assert text.count("**misses** dc_lp_100k") == 4
+
+
+def test_an_exit_without_a_missed_row_fails(project, monkeypatch):
+    rows = {"dc_lp_100k": ("met on the schematic", "-0.7 nA")}
+    monkeypatch.setattr(crossings, "simulate", lambda bench, corner: (1 if bench == "out_dc" else 0,
+                                                                       rows if bench == "out_dc" else {},
+                                                                       every_figure(bench)))
+    assert crossings.main([str(project / "crossings.rst")]) == 1

@@ -155,7 +155,9 @@ def main(argv):
                     if owner.get(name, "").split(".")[-1] not in others}
             missed = [name for name, (status, _) in mine.items() if not status.startswith(("met", "measured"))]
             notes = []
-            if code != 0 or absent:
+            # signoff sim exits 1 when a row misses, so only an exit that no missed row explains is a failure
+            explained = code == 1 and any(not status.startswith(("met", "measured")) for status, _ in rows.values())
+            if (code != 0 and not explained) or absent:
                 failed.append(f"{block} at {corner['name']}")
                 notes.append("**run failed**" + (f" (no {', '.join(absent)})" if absent else f" (exit {code})"))
             if missed:
