@@ -37,10 +37,11 @@ xtop out casc mid vss sg13_lv_nmos w={n*0.25u} l=4u ng={fingers} as={n*0.0725p} 
 .param master_sink=17 master_count=14 vcm_count=4
 .param fb_lo=6 fb_add=54
 
-* Every switched group has a dummy of the same gate area that is switched the other way. The
+* Every switched tail group has a dummy of the same gate area that is switched the other way. The
 * channel charge of a group that turns on or off would otherwise land on the bank gate, whose
 * recovery takes tens of microseconds. Cascodes sit on their own gate lines for the same reason.
-* The area factors were set for the least residual step at the typical corner.
+* The area factors were set for the least residual step at the typical corner. The generator's
+* add group is steered instead and never turns off, so it needs no dummy.
 .param dummy_area_p=1.0 dummy_area_n=0.85
 
 * range select
@@ -85,7 +86,6 @@ xsrc_nbc_lo nbc pgate pcas vdd dido_bias_psrc n={gen_lo}
 xsrc_nbc_add nbc_sw pgate pcas vdd dido_bias_psrc n={gen_add}
 xdum_nb1 nb1_dummy pgate pcas vdd dido_bias_pdummy n={tail_add+damp_trim} f={dummy_area_p}
 xdum_nb2 nb2_dummy pgate pcas vdd dido_bias_pdummy n={tail_add+tail_trim} f={dummy_area_p}
-xdum_nbc nbc_dummy pgate pcas vdd dido_bias_pdummy n={gen_add} f={dummy_area_p}
 
 * pmos bank switches
 xswn_nb1 nb1_sw rngi nb1_drain vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
@@ -96,28 +96,45 @@ xswp_nb2 nb2_sw rngb nb2_drain vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.2
 xoff_nb2 nb2_sw rngi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ clamp, minimum
 xswn_nbc nbc_sw rngi nbc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ switch, low leakage
 xswp_nbc nbc_sw rngb nbc vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, low leakage
-xoff_nbc nbc_sw rngi vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ clamp, minimum
+xpark_nbc nbc_sw rngb nbc_park vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ steering switch, minimum
 xdon_nb1 nb1_dummy rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
 xdoff_nb1 nb1_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
 xdon_nb2 nb2_dummy rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
 xdoff_nb2 nb2_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
-xdon_nbc nbc_dummy rngb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy switch, minimum
-xdoff_nbc nbc_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ dummy clamp, minimum
+
+* generator add group parking
+* In the 10 kHz range the generator's add group runs into a copy of the generator instead of
+* being clamped to vdd. A group parked at vdd dumped its drain charge on nbc when it was switched
+* in, which kicked nbc up by 0.35 V in 20 ns and every tail cascode with it. Parking costs the
+* group's 30 nA in the 10 kHz range only.
+xpark_top nbc_park nbc_park nbc_park_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ as xnbc_top, parks near the 100 kHz nbc
+xpark_bot nbc_park_mid nbc_park vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ as xnbc_bot
 
 * tail replicas
 * The replica tc drain drives the tu gate through a follower, so that tc stays saturated and the
 * replica tu drain sits where the core's does. The capacitor across the follower keeps the loop
 * close to a single pole.
+* After a step up the core's tail lines must rise no faster than the loop units' pmos diodes can
+* follow, or the tail-matched sinks run ahead of their copies and pull n1 and n2 down. The
+* follower's supply is limited so that the line ramps over about 3 us, the clamp on the replica
+* drain turns on only while that limit holds and keeps the drain near 0.8 V instead of vdd, which
+* removes the overshoot, and the resistor keeps the edge charge off the core's lines.
 xtc1 nb1_drain nbc tail1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
-xtu1 tail1 nb1 vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
-xsf1 vdd nb1_drain nb1 vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
-xsk1 nb1 iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
-xcc1 nb1_drain nb1 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
+xtu1 tail1 nb1_fast vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xsf1 nb1_supply nb1_drain nb1_fast vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
+xsk1 nb1_fast iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
+xcc1 nb1_drain nb1_fast cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
+xlim1 nb1_supply pgate vdd vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.23p ad=0.23p ps=2.18u pd=2.18u $ about 100 nA, short and unmatched, it only sets the ramp
+xcl1 vss nb1_supply nb1_drain vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ off with its gate at vdd in both ranges
+xrf1 nb1_fast nb1 vss rhigh w=0.5u l=340u $ 1 MOhm, 2 us with the line
 xtc2 nb2_drain nbc tail2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
-xtu2 tail2 nb2 vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
-xsf2 vdd nb2_drain nb2 vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
-xsk2 nb2 iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
-xcc2 nb2_drain nb2 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
+xtu2 tail2 nb2_fast vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xsf2 nb2_supply nb2_drain nb2_fast vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
+xsk2 nb2_fast iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
+xcc2 nb2_drain nb2_fast cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
+xlim2 nb2_supply pgate vdd vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.23p ad=0.23p ps=2.18u pd=2.18u $ about 100 nA, short and unmatched, it only sets the ramp
+xcl2 vss nb2_supply nb2_drain vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ off with its gate at vdd in both ranges
+xrf2 nb2_fast nb2 vss rhigh w=0.5u l=340u $ 1 MOhm, 2 us with the line
 
 * cascode gate generators
 xnbc_top nbc nbc nbc_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ tc current density
