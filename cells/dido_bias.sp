@@ -107,7 +107,7 @@ xdoff_nb2 nb2_dummy rngb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.1
 * being clamped to vdd. A group parked at vdd dumped its drain charge on nbc when it was switched
 * in, which kicked nbc up by 0.35 V in 20 ns and every tail cascode with it. Parking costs the
 * group's 30 nA in the 10 kHz range only.
-xpark_top nbc_park nbc_park nbc_park_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ as xnbc_top, parks near the 100 kHz nbc
+xpark_top nbc_park nbc_park nbc_park_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ as xnbc_top, parks at 0.36 V between the two ranges' nbc
 xpark_bot nbc_park_mid nbc_park vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ as xnbc_bot
 
 * tail replicas

@@ -138,8 +138,8 @@ Whole circuit
 -------------
 
 Bench ``five`` gives f0 = 97.00 kHz, Q = 1.008 (100 kHz range) and f0 = 9.732 kHz, Q = 1.010
-(10 kHz range), a range ratio of f0 of 9.97. Bench ``idd`` gives 5.75 uA and 0.84 uA, which the
-blocks above account for (5.61 uA and 0.81 uA, with the bias tree at 0.71 uA and 0.33 uA). Both
+(10 kHz range), a range ratio of f0 of 9.97. Bench ``idd`` gives 5.74 uA and 0.87 uA, which the
+blocks above account for (5.61 uA and 0.84 uA, with the bias tree at 0.71 uA and 0.36 uA). Both
 f0 values sit inside the centring windows of the Architecture (Budgets), 95.1 to 100.2 kHz and
 9.70 to 9.92 kHz, the 10 kHz range close to its lower end.
 
@@ -166,4 +166,8 @@ Departures from the plan
   1.82 uA in the 100 kHz range. The lead zero of its regulating
   amplifier is set by a PMOS diode whose current follows the amplifier's.
 - The tail replicas drive the tail gate through an NMOS follower (see the note on the tail
-  replica), and every switched finger group of the tree has a charge dummy.
+  replica). The follower draws its supply through a limit of about 100 nA and reaches the core's
+  tail line through 1 MOhm, so that the line ramps after a step up at a pace that the loop units'
+  diodes follow (see the note on the band-pass peak after a range step).
+- Every switched tail group of the tree has a charge dummy. The generator's add group is parked
+  on a copy of the generator in the 10 kHz range instead, which costs 30 nA in that range.
