@@ -115,10 +115,11 @@ xpark_bot nbc_park_mid nbc_park vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044
 * replica tu drain sits where the core's does. The capacitor across the follower keeps the loop
 * close to a single pole.
 * After a step up the core's tail lines must rise no faster than the loop units' pmos diodes can
-* follow, or the tail-matched sinks run ahead of their copies and pull n1 and n2 down. The
-* follower's supply is limited so that the line ramps over about 3 us, the clamp on the replica
-* drain turns on only while that limit holds and keeps the drain near 0.8 V instead of vdd, which
-* removes the overshoot, and the resistor keeps the edge charge off the core's lines.
+* follow, or the tail-matched sinks run ahead of their copies and pull n1 and n2 down. The core's
+* lines are fed through 1 MOhm and rise with a time constant of about 2 us. The follower's supply
+* is limited, and the clamp, whose gate is that supply, takes the charge that the switched-in
+* group dumps on the replica drain, so that neither the drain's edge nor an overshoot reaches the
+* lines. The clamp is off whenever the follower is below its limit, at power-up too.
 xtc1 nb1_drain nbc tail1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
 xtu1 tail1 nb1_fast vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
 xsf1 nb1_supply nb1_drain nb1_fast vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA

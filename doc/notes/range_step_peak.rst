@@ -74,26 +74,29 @@ The repair sits in the bias tree and has four parts.
      - Effect
    * - The follower's supply is drawn through a short PMOS of about 100 nA on pgate
      - xlim1, xlim2
-     - nb1 and nb2 ramp at about 20 mV/us after a step up, instead of following the replica drain
-       at once. The down step was already limited by the follower's 20 nA sink.
+     - The follower delivers at most about 90 nA while the replica drain is high, in the first
+       0.5 us after a step up, instead of following the drain at once. The down step was already
+       limited by the follower's 20 nA sink.
    * - A PMOS on each replica drain, with its gate on the follower's supply
      - xcl1, xcl2
-     - The clamp conducts only while the limit holds and the supply node is pulled down. It holds
-       the drain near 0.8 V instead of vdd, so that the drain comes back quickly once the replica
-       reaches its current. With the limiter alone nb1 overshot by 23 mV, and with the clamp by
-       11 mV.
+     - The clamp conducts only while the limit holds and the supply node is pulled down. At the
+       step it takes up to 470 nA of the charge that the switched-in group dumps on the replica
+       drain, brings the drain from 1.15 V back to 0.73 V within 0.2 us, and is off again after
+       0.6 us. With the limiter alone nb1 overshot by 23 mV, and with the clamp by 11 mV.
    * - 1 MOhm (rhigh) between the follower and the core's tail line
      - xrf1, xrf2
-     - The replica tail stays on the follower's side (nb1_fast, nb2_fast), and the core's lines
-       see the drain edge through 2 us. The ramp is spread over about 2 us more.
+     - The replica tail stays on the follower's side (nb1_fast, nb2_fast). The core's lines
+       follow with a time constant of about 2 us, so that their current rises at a pace that
+       the diodes follow, and the drain's edge does not reach them.
    * - The generator's add group is parked on a copy of the generator in the 10 kHz range
      - xpark_nbc, xpark_top, xpark_bot
      - The group's drain sits at 0.36 V instead of vdd, so nbc rises smoothly to its 100 kHz
        value. The group never turns off, so its charge dummy was removed.
 
-With the whole repair, nb1 jumps by 2 mV at the edge and then rises from 0.130 V to within
-2 mV of its final 0.223 V in 10 us without overshoot (scratch run of bench ``step`` at tt, from
-the schematic).
+With the whole repair, the follower carries 90 nA at most and 60 nA 2 us after the step. nb1
+jumps by 2 mV at the edge, covers 64% of its rise from 0.130 V to 0.223 V in the first 2 us, and
+comes within 2 mV of its final value in 10 us without overshoot (scratch run of bench ``step`` at
+tt, from the schematic).
 
 The clamp's gate is the follower's supply node, which the limiter holds at vdd whenever the
 follower takes less than its limit. In both ranges and at power-up the follower takes the 20 nA
