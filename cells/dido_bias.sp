@@ -125,7 +125,7 @@ xtu1 tail1 nb1_fast vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.
 xsf1 nb1_supply nb1_drain nb1_fast vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
 xsk1 nb1_fast iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
 xcc1 nb1_drain nb1_fast cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
-xlim1 nb1_supply pgate vdd vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.23p ad=0.23p ps=2.18u pd=2.18u $ about 100 nA, short and unmatched, it only sets the ramp
+xlim1 nb1_supply pgate vdd vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.23p ad=0.23p ps=2.18u pd=2.18u $ about 100 nA, short and unmatched, it only bounds the step
 xcl1 vss nb1_supply nb1_drain vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ off with its gate at vdd in both ranges
 xrf1 nb1_fast nb1 vss rhigh w=0.5u l=340u $ 1 MOhm, 2 us with the line
 xtc2 nb2_drain nbc tail2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
@@ -133,7 +133,7 @@ xtu2 tail2 nb2_fast vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.
 xsf2 nb2_supply nb2_drain nb2_fast vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
 xsk2 nb2_fast iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
 xcc2 nb2_drain nb2_fast cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
-xlim2 nb2_supply pgate vdd vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.23p ad=0.23p ps=2.18u pd=2.18u $ about 100 nA, short and unmatched, it only sets the ramp
+xlim2 nb2_supply pgate vdd vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.23p ad=0.23p ps=2.18u pd=2.18u $ about 100 nA, short and unmatched, it only bounds the step
 xcl2 vss nb2_supply nb2_drain vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ off with its gate at vdd in both ranges
 xrf2 nb2_fast nb2 vss rhigh w=0.5u l=340u $ 1 MOhm, 2 us with the line
 

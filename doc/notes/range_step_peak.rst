@@ -102,10 +102,10 @@ The clamp's gate is the follower's supply node, which the limiter holds at vdd w
 follower takes less than its limit. In both ranges and at power-up the follower takes the 20 nA
 of its sink, so the clamp is off at every operating point and holds no node at power-up through
 vcm or any other slow line. The limiter is a short device that does not match the bank, and it
-only sets the ramp.
+only bounds the follower's current during the step.
 
 The parking costs the generator group's 30 nA in the 10 kHz range. The 100 kHz range's supply
-current does not change. The tail gates' leakage flows through the resistor and puts the core's
+current does not change. The leakage of the core's tail lines flows through the resistor and puts the core's
 lines below the replica's by 40 uV at tt and 120 uV at ff_hot in the 100 kHz range (operating
 point of bench ``step``, schematic), about 0.1% and 0.3% of the tail current. ap_phase_f0 at
 ff_hot reads -189.80 deg against -189.81 deg before (bench ``ac_hi``, schematic).
