@@ -11,11 +11,21 @@ xmc out pc x vdd sg13_lv_pmos w={wc} l=1u ng=1 as={wc*0.29u} ad={wc*0.29u} ps={2
 xmp g g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
 .ends dido_ota1_pdiode
 
-* tail current, also used as a sink
+* tail current
 .subckt dido_ota1_tail vss nb nbc out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tail unit tu, 64 um2 for about 1.5% per tail
 xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail cascode tc
 .ends dido_ota1_tail
+
+* sink, a tail cell with its drain held at the pair's source
+* A tail cell whose drain sat at n1 or at a pin, 0.1 to 0.2 V above the pair's source,
+* ran up to 0.3% above the tail at the slow corner, and every unit's error had the same
+* sign. msd on vcm at the pair's density puts the cell's drain where the tail's is.
+.subckt dido_ota1_sink vss nb nbc vcm out
+xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
+xmtc d nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as the tail's tc
+xmsd out vcm d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail, so its vgs is the pair's
+.ends dido_ota1_sink
 
 * input pair with its tail
 .subckt dido_ota1_pair vss inp inn nb nbc da db
@@ -49,7 +59,7 @@ xdda vdd dda dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xddb vdd ddb dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xdsrc1 vdd ddb pc n1 dido_ota1_pbranch w=18u l=2u $ matches diode
 xdsrc2 vdd ddb pc n1 dido_ota1_pbranch w=18u l=2u $ matches diode
-xdsnk vss nb1 nbc n1 dido_ota1_tail
+xdsnk vss nb1 nbc vcm n1 dido_ota1_sink
 xdlead n1 ddb cap_cmim w=11u l=11u $ 0.18 pF, lead on n1 and ddb
 
 * integrating pair into n2
@@ -58,7 +68,7 @@ xdia vdd dia dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xdib vdd dib dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xisrc1 vdd dia pc n2 dido_ota1_pbranch w=18u l=2u $ matches diode
 xisrc2 vdd dia pc n2 dido_ota1_pbranch w=18u l=2u $ matches diode
-xisnk vss nb2 nbc n2 dido_ota1_tail
+xisnk vss nb2 nbc vcm n2 dido_ota1_sink
 xilead dib n2 cap_cmim w=21.8u l=21.8u $ 0.71 pF, feeds the rising diode into n2
 
 * output pair into bp br hp ap
@@ -72,13 +82,13 @@ xpo vss n1 vcm nb1 nbc doa dob dido_ota1_pair2
 xdoa vdd doa dido_ota1_pdiode w=6u l=1.5u $ balances the pair drains
 xdob vdd dob dido_ota1_pdiode w=6u l=1.5u $ w/l 4 stays in weak inversion in both ranges
 xsbp vdd dob pco bp dido_ota1_pbranch w=6u l=1.5u $ matches diode
-xkbp vss nb1 nbc bp dido_ota1_tail
+xkbp vss nb1 nbc vcm bp dido_ota1_sink
 xsbr vdd dob pco br dido_ota1_pbranch w=6u l=1.5u $ matches diode
-xkbr vss nb1 nbc br dido_ota1_tail
+xkbr vss nb1 nbc vcm br dido_ota1_sink
 xshp vdd dob pco hp dido_ota1_pbranch w=6u l=1.5u $ matches diode
-xkhp vss nb1 nbc hp dido_ota1_tail
+xkhp vss nb1 nbc vcm hp dido_ota1_sink
 xsap1 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u $ matches diode
 xsap2 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u $ matches diode
-xkap1 vss nb1 nbc ap dido_ota1_tail
-xkap2 vss nb1 nbc ap dido_ota1_tail
+xkap1 vss nb1 nbc vcm ap dido_ota1_sink
+xkap2 vss nb1 nbc vcm ap dido_ota1_sink
 .ends dido_ota1
