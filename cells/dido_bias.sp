@@ -123,20 +123,28 @@ xcc2 nb2_drain nb2 cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
 xnbc_top nbc nbc nbc_mid vss sg13_lv_nmos w=0.65u l=1u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u $ tc current density
 xnbc_bot nbc_mid nbc vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ sets the tu drain
 
-* cascode lines, each a replica of a diode of the core and its copies' cascode at an eighth of a tail
+* cascode lines, each a replica of a diode of the core and its copies' cascode
 * No diode of the core carries a cascode, so pc and pco must put the copies' drains at their
 * diode's own vsg in both ranges and at every corner. pc serves the loop units and pco the
 * output units, which leaves the core's nc port.
-* Each replica diode has less W/L than its core diode's density, which offsets the narrow-width
-* shift of the small replica devices. The two sizes give the least output DC over tt, ss_cold and ff_hot.
+* pc runs at an eighth of a tail on a narrow tu. Its narrow-width shift leaves the loop copies'
+* drains 20 to 44 mV above their diodes' at tt and ss_cold and within 6 mV at ff_hot. The offset
+* is kept, because a pc that tracks exactly leaves the loop copies' cascodes at -11 mV of margin
+* at ss_cold in the 100 kHz range.
 xpc_tu pc_tu nb2 vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ tu at an eighth
 xpc_tc pc nbc pc_tu vss sg13_lv_nmos w=0.25u l=1u ng=1 as=0.073p ad=0.073p ps=1.08u pd=1.08u $ tc at an eighth
 xpc_diode pc_mid pc_mid vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ loop diode density less a narrow-width offset
 xpc_casc pc pc pc_mid vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ loop pcu density
-xpco_tu pco_tu nb1 vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ tu at an eighth
-xpco_tc pco nbc pco_tu vss sg13_lv_nmos w=0.25u l=1u ng=1 as=0.073p ad=0.073p ps=1.08u pd=1.08u $ tc at an eighth
-xpco_diode pco_mid pco_mid vdd vdd sg13_lv_pmos w=0.75u l=3.5u ng=1 as=0.22p ad=0.22p ps=2.08u pd=2.08u $ output diode density less a narrow-width offset
-xpco_casc pco pco pco_mid vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ output pcu density
+
+* pco runs at a quarter of a tail through four tu in series, which carry a quarter of a tail
+* at every corner, where a single narrow or long tu is off by up to a factor of two.
+xpco_tu1 pco_tu nb1 pco_tu1 vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xpco_tu2 pco_tu1 nb1 pco_tu2 vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xpco_tu3 pco_tu2 nb1 pco_tu3 vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xpco_tu4 pco_tu3 nb1 vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xpco_tc pco nbc pco_tu vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ tc at a quarter
+xpco_diode pco_mid pco_mid vdd vdd sg13_lv_pmos w=1.2u l=1.5u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u $ output diode density plus a quarter against the narrow-width shift
+xpco_casc pco pco pco_mid vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u $ output pcu density plus a quarter against the narrow-width shift
 
 * common-mode reference, on its own mirror so that range steps on the bank gate do not reach it
 xsrc_vcm_diode vcm_gate vcm_gate vcm_gate vdd dido_bias_psrc n={vcm_count}
