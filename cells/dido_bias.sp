@@ -128,7 +128,7 @@ xnbc_bot nbc_mid nbc vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044p ad=0.044p
 * diode's own vsg in both ranges and at every corner. pc serves the loop units and pco the
 * output units, which leaves the core's nc port.
 * pc runs at an eighth of a tail on a narrow tu. Its narrow-width shift leaves the loop copies'
-* drains 20 to 44 mV above their diodes' at tt and ss_cold and within 6 mV at ff_hot. The offset
+* vds 20 to 44 mV below their diodes' at tt and ss_cold and within 6 mV at ff_hot. The offset
 * is kept, because a pc that tracks exactly leaves the loop copies' cascodes at -11 mV of margin
 * at ss_cold in the 100 kHz range.
 xpc_tu pc_tu nb2 vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ tu at an eighth

@@ -9,10 +9,12 @@ xota1 vdd vss n1 n2 vcm nb1 nb2 nbc pc nc bp br hp ap dido_ota1
 xota2 vdd vss g2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
 
 * integrating capacitors
-* C2 is 3.86 pF, smaller than C1 by the lead capacitors' load on n2, so that
-* both nodes carry the same total and Q stays at 1.
-xc1 n1 vss cap_cmim w=57.7u l=57.7u $ 5 pF
-xc2 n2 vss cap_cmim w=50.7u l=50.7u $ 3.86 pF
+* C2 is smaller than C1 by the lead capacitors' load on n2, so that both nodes
+* carry the same total and Q stays at 1. Both are 1% below their former 5 pF and
+* 3.86 pF, which the msd devices of the sinks on n1 and n2 add back, so that f0
+* stays where the bias tree's trims put it.
+xc1 n1 vss cap_cmim w=57.4u l=57.4u $ 4.94 pF
+xc2 n2 vss cap_cmim w=50.45u l=50.45u $ 3.82 pF
 
 * wire loads
 xw_n1 n1 vss cparasitic c=10f

@@ -126,3 +126,149 @@ fast corner. The bench prints the follower's own error on zl (``zl_hi_na``, ``zl
 was 3.3 nA of it in the 100 kHz range there. That part has since been repaired (see the note on
 the follower's DC error at zero input), and the pending list gives each output row that is still
 missed its figure.
+
+lp and ap at the slow corner
+----------------------------
+
+lp and ap still read −2.74 nA and −2.49 nA in the 100 kHz range and −0.25 nA and −0.21 nA in
+the 10 kHz range at ss_cold, and −1.87 nA and −1.84 nA in the 100 kHz range at tt (bench
+``out_dc``, schematic). The follower's zl error was −0.02 nA of it at ss_cold.
+
+At DC the integrating unit must deliver nothing into n2, so its own error sets the offset of n1
+through OTA1's pairs. n1 then balances zl, the damping unit and OTA2's loop unit, and lp is OTA2's
+output unit. The error of lp is therefore the error of the OTA2 output unit against its loop
+unit, plus the damping unit's current, plus zl. Because the damping unit copies the pair's other
+diode, the n1 offset set by the integrating unit adds to the damping unit's own error instead of
+cancelling it, and OTA2's output and loop units add in the same way. ap carries the bp unit's
+error twice.
+
+The current of every copy, diode, sink and tail at the operating point of the ``out_dc`` deck
+gave two terms. Each sink (a tail cell at n1, n2 or a pin) ran above the tail under its pair,
+because the pair's source sits 0.1 to 0.2 V below n1 and the pins and the tail cell's output
+conductance passed that on. At ss_cold in the 100 kHz range the sinks at n1 and n2 ran 0.55 nA
+(0.31%) high with their tu drains 7 mV above the tails', and those at the pins 0.31 nA high. The
+copies ran low, because pc and pco left their vds below their diodes'.
+
+.. list-table:: lp before the repair, bench ``out_dc``, schematic
+   :header-rows: 1
+
+   * - Corner and range
+     - Sinks against tails
+     - Copies against diodes
+     - zl
+     - lp
+   * - tt, 100 kHz
+     - −1.65 nA
+     - −0.37 nA
+     - +0.20 nA
+     - −1.87 nA
+   * - ss_cold, 100 kHz
+     - −2.00 nA
+     - −0.72 nA
+     - −0.02 nA
+     - −2.74 nA
+   * - ff_hot, 100 kHz
+     - −1.10 nA
+     - +0.12 nA
+     - +0.57 nA
+     - −0.55 nA
+   * - tt, 10 kHz
+     - −0.107 nA
+     - −0.055 nA
+     - +0.007 nA
+     - −0.186 nA
+   * - ss_cold, 10 kHz
+     - −0.159 nA
+     - −0.066 nA
+     - −0.015 nA
+     - −0.251 nA
+   * - ff_hot, 10 kHz
+     - −0.023 nA
+     - +0.014 nA
+     - +0.029 nA
+     - +0.011 nA
+
+At ss_cold in the 100 kHz range the OTA2 output unit against its loop unit gave −1.19 nA
+(sinks −0.87 nA, copies −0.33 nA). The damping unit gave −1.54 nA, of which −0.57 nA was its own
+sink, −0.20 nA its own copies and −0.77 nA the pair offset set by the integrating unit (sink
++0.55 nA, copies −0.19 nA).
+
+Each sink is now a tail cell under a device (msd, 20 um by 1 um) at the density of the pair's
+devices at a whole tail, so that the cell's drain sits a pair's vgs below msd's gate. A sink on a
+pin has msd's gate on vcm, and a sink on n1 or n2 has it on its own drain, which sits at vcm. The
+sinks then run within 0.04 nA of their tails at ss_cold in the 100 kHz range. Where that vgs, or
+the pin's height above the pair's source, is below about 0.1 V, msd runs below its vdsat and
+moves the cell's drain only part of the way. This is the case in the 10 kHz range at tt, at the
+pins in the 10 kHz range at ss_cold and at n1 and n2 at ff_hot. The tail cell's own cascode keeps
+at least 130 mV of margin at every corner.
+
+msd adds about 1% to the capacitance of n1 and n2, so C1 and C2 are 1% smaller (4.94 pF and
+3.82 pF). At tt f0 reads 97.03 kHz and 9.711 kHz against 97.05 kHz and 9.723 kHz before, and Q
+1.008 and 1.011 against 1.008 and 1.010 (benches ``ac_hi`` and ``ac_lo`` without samples,
+schematic).
+
+The pco line now runs at a quarter of a tail through four tu of the core in series, and its
+diode and cascode are drawn at a quarter above the output units' density against the
+narrow-width shift of the replica devices. The output copies' vds sit within 9 mV of their
+diodes' at all three corners. pc keeps its narrow replica. Its offset leaves the loop copies'
+vds 20 to 44 mV below their diodes' at tt and ss_cold, but a pc that tracks exactly put the
+loop copies' cascodes at −11 mV of margin at ss_cold in the 100 kHz range (row
+cascode_margin_100k). The pco line draws 30 nA more in the 100 kHz range, and idd_100k at tt rose
+from 5.742 uA to 5.772 uA (bench ``idd``, schematic).
+
+Attempts on rows dc_lp_100k, dc_ap_100k, dc_lp_10k and dc_ap_10k, bench ``out_dc`` on the
+schematic:
+
+1. Longer tail cascode (tc) in every tail cell of both OTAs, 8 um by 4 um. The lv tc's output
+   conductance hardly falls with length (0.17 uS against 0.24 uS), so a sink at n1 still ran
+   0.39 nA high at ss_cold, and the longer tc's lower threshold put the tu drains 63 mV higher,
+   which raised every tail by 2.8% against the bias tree's tail replica. lp read −2.20 nA in the
+   100 kHz range at ss_cold. A 1 um by 4 um tc, which keeps the tails within 1.5%, gave −2.07 nA.
+   Dropped.
+2. msd under every sink, with its gate on vcm. lp and ap read −0.92 and −0.89 nA in the 100 kHz
+   range and −0.106 and −0.094 nA in the 10 kHz range at ss_cold, −0.30 and −0.24 nA, −0.081 and
+   −0.069 nA at tt, and +0.61 and +0.68 nA, +0.069 and +0.015 nA at ff_hot. At tt f0 fell by 1.2%
+   and 0.95% and Q rose by 0.85% and 1.6% in the 100 kHz and 10 kHz ranges (benches ``ac_hi``
+   and ``ac_lo`` without samples). The gates on n1 and n2 coupled those nodes onto vcm, which
+   moved by 1.6% of n1 at f0 against 0.9% before, and msd loaded n1 and n2. With msd's gate on
+   its own drain at n1 and n2 Q came back within 0.3%, and C1 and C2 were made 1% smaller for
+   f0. The output DC moved by less than 0.003 nA. Kept.
+3. pc and pco on tu of the core's width. A single 4 um by 128 um tu carried 2.15 times its
+   eighth of a tail at ss_cold, because the long lv NMOS has a lower threshold, and lp read
+   +0.80 nA in the 10 kHz range at ff_hot. Eight tu in series carried 0.96 of an eighth, and
+   with the replica diodes and cascodes at the core's densities the copies' vds sat 7 to
+   29 mV below their diodes', so that at ff_hot in the 10 kHz range, where the loop copies' vds is
+   near 4 kT/q, lp read −1.05 nA. Diodes and cascodes a quarter denser than the core's put ap at
+   −0.24 nA in the 10 kHz range at ff_hot, with pco's 0.4 um cascode still narrow. pco at a
+   quarter of a tail on four tu in series and pc at 0.7 um for its cascode met every output row
+   at all three corners (lp −0.08 nA and ap −0.02 nA at ss_cold in the 100 kHz range), but the
+   loop copies' cascodes then had −11 mV of margin at ss_cold in the 100 kHz range. Dropped.
+4. pco alone as in attempt 3, at a quarter of a tail. With the diode and cascode at exactly the
+   core's density, hp and ap read −0.134 and −0.147 nA in the 10 kHz range at ff_hot, at the
+   edge of the 0.15 nA limit. With both a quarter denser every output row is met at all three
+   corners (figures below). Kept.
+
+Figures of bench ``out_dc`` on the schematic after attempt 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lp, bp, hp, br, ap, 100 kHz range
+     - lp, bp, hp, br, ap, 10 kHz range
+     - Cascode margin, 100 kHz and 10 kHz range
+   * - tt
+     - −0.25, −0.17, +0.41, +0.03, −0.14 nA
+     - −0.075, −0.031, +0.049, −0.027, −0.058 nA
+     - 149 mV, 239 mV
+   * - ss_cold
+     - −0.70, −0.23, +0.60, −0.19, −0.43 nA
+     - −0.090, −0.027, +0.053, −0.037, −0.064 nA
+     - 28 mV, 103 mV
+   * - ff_hot
+     - +0.37, −0.13, +0.11, +0.31, +0.19 nA
+     - +0.033, −0.005, −0.053, −0.053, −0.058 nA
+     - 130 mV, 211 mV
+
+At ss_cold in the 100 kHz range the copies still give −0.50 nA of lp's −0.70 nA, almost all of it
+from the loop units under pc.
