@@ -10,11 +10,11 @@ xota2 vdd vss g2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
 
 * integrating capacitors
 * C2 is smaller than C1 by the lead capacitors' load on n2, so that both nodes
-* carry the same total and Q stays at 1. Both are 1% below their former 5 pF and
-* 3.86 pF, which the msd devices of the sinks on n1 and n2 add back, so that f0
-* stays where the bias tree's trims put it.
-xc1 n1 vss cap_cmim w=57.4u l=57.4u $ 4.94 pF
-xc2 n2 vss cap_cmim w=50.45u l=50.45u $ 3.82 pF
+* carry the same total and Q stays at 1. The sinks on n1 couple n1 onto vcm through
+* msd, which raised Q by 1.3%, so C1 is 2.4% below its former 5 pF and C2 0.3% above
+* its former 3.86 pF. f0 and Q at tt then sit within 0.3% of their former values.
+xc1 n1 vss cap_cmim w=57.05u l=57.05u $ 4.88 pF
+xc2 n2 vss cap_cmim w=50.8u l=50.8u $ 3.87 pF
 
 * wire loads
 xw_n1 n1 vss cparasitic c=10f

@@ -20,11 +20,11 @@ xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.5
 * sinks, tail cells with their drains held at the pair's source
 * A tail cell whose drain sat at n1 or at a pin, 0.1 to 0.2 V above the pair's source,
 * ran up to 0.3% above the tail at the slow corner, and every unit's error had the same
-* sign. msd at the pair's density puts the cell's drain a pair's vgs below its gate. A
-* sink on n1 or n2 has msd's gate on its own drain, because a gate on vcm coupled the
-* loop nodes onto the pairs' reference and moved Q. A sink on a pin has it on vcm.
-* The loop-node sink keeps the old name of the tail cell, which the planted fault's
-* patch names in its context.
+* sign. msd at the pair's density puts the cell's drain a pair's vgs below its gate.
+* The sink on n2 has msd's gate on its own drain, which sits at vcm, so that n2 does not
+* couple onto vcm, and it keeps the old name of the tail cell, which the planted fault's
+* patch names in its context. The sinks on n1 and on the pins have the gate on vcm,
+* because a gate on n1 left one mismatch sample without an operating point at ss_cold.
 .subckt dido_ota1_tail vss nb nbc out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
 xmtc d nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as the tail's tc
@@ -69,7 +69,7 @@ xdda vdd dda dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xddb vdd ddb dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xdsrc1 vdd ddb pc n1 dido_ota1_pbranch w=18u l=2u $ matches diode
 xdsrc2 vdd ddb pc n1 dido_ota1_pbranch w=18u l=2u $ matches diode
-xdsnk vss nb1 nbc n1 dido_ota1_tail
+xdsnk vss nb1 nbc vcm n1 dido_ota1_sink
 xdlead n1 ddb cap_cmim w=11u l=11u $ 0.18 pF, lead on n1 and ddb
 
 * integrating pair into n2

@@ -12,25 +12,15 @@ xmp g g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w
 .ends dido_ota2_pdiode
 
 * tail current
-.subckt dido_ota2_cell vss nb nbc out
+.subckt dido_ota2_tail vss nb nbc out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tail unit tu, 64 um2 for about 1.5% per tail
 xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail cascode tc
-.ends dido_ota2_cell
-
-* sinks, tail cells with their drains held at the pair's source
-* A tail cell whose drain sat at n1 or at a pin, 0.1 to 0.2 V above the pair's source,
-* ran up to 0.3% above the tail at the slow corner, and every unit's error had the same
-* sign. msd at the pair's density puts the cell's drain a pair's vgs below its gate. A
-* sink on n1 or n2 has msd's gate on its own drain, because a gate on vcm coupled the
-* loop nodes onto the pairs' reference and moved Q. A sink on a pin has it on vcm.
-* The loop-node sink keeps the old name of the tail cell, which the planted fault's
-* patch names in its context.
-.subckt dido_ota2_tail vss nb nbc out
-xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
-xmtc d nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as the tail's tc
-xmsd out out d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail, so its vgs is the pair's
 .ends dido_ota2_tail
 
+* sink, a tail cell with its drain held at the pair's source
+* A tail cell whose drain sat at n1 or at a pin, 0.1 to 0.2 V above the pair's source,
+* ran up to 0.3% above the tail at the slow corner, and every unit's error had the same
+* sign. msd on vcm at the pair's density puts the cell's drain where the tail's is.
 .subckt dido_ota2_sink vss nb nbc vcm out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
 xmtc d nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as the tail's tc
@@ -39,7 +29,7 @@ xmsd out vcm d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.
 
 * input pair with its tail
 .subckt dido_ota2_pair vss inp inn nb nbc da db
-xtail vss nb nbc s dido_ota2_cell
+xtail vss nb nbc s dido_ota2_tail
 xma da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
 xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
 .ends dido_ota2_pair
@@ -54,7 +44,7 @@ xdla vdd dla dido_ota2_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xdlb vdd dlb dido_ota2_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xlsrc1 vdd dlb pc n1 dido_ota2_pbranch w=18u l=2u $ matches diode
 xlsrc2 vdd dlb pc n1 dido_ota2_pbranch w=18u l=2u $ matches diode
-xlsnk vss nb2 nbc n1 dido_ota2_tail
+xlsnk vss nb2 nbc vcm n1 dido_ota2_sink
 xllead n2 dlb cap_cmim w=15.3u l=15.3u $ 0.35 pF, cancels the diode lag at f0
 
 * output pair into lp and hp

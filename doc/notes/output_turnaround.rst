@@ -194,18 +194,19 @@ sink, −0.20 nA its own copies and −0.77 nA the pair offset set by the integr
 +0.55 nA, copies −0.19 nA).
 
 Each sink is now a tail cell under a device (msd, 20 um by 1 um) at the density of the pair's
-devices at a whole tail, so that the cell's drain sits a pair's vgs below msd's gate. A sink on a
-pin has msd's gate on vcm, and a sink on n1 or n2 has it on its own drain, which sits at vcm. The
-sinks then run within 0.04 nA of their tails at ss_cold in the 100 kHz range. Where that vgs, or
-the pin's height above the pair's source, is below about 0.1 V, msd runs below its vdsat and
-moves the cell's drain only part of the way. This is the case in the 10 kHz range at tt, at the
-pins in the 10 kHz range at ss_cold and at n1 and n2 at ff_hot. The tail cell's own cascode keeps
-at least 130 mV of margin at every corner.
+devices at a whole tail, so that the cell's drain sits a pair's vgs below msd's gate. The sinks on
+the pins and on n1 have msd's gate on vcm, and the sink on n2 has it on its own drain, which sits
+at vcm. The sinks then run within 0.04 nA of their tails at ss_cold in the 100 kHz range. Where
+that vgs, or the pin's height above the pair's source, is below about 0.1 V, msd runs below its
+vdsat and moves the cell's drain only part of the way. This is the case in the 10 kHz range at
+tt, at the pins in the 10 kHz range at ss_cold and at n1 and n2 at ff_hot. The tail cell's own
+cascode keeps at least 130 mV of margin at every corner.
 
-msd adds about 1% to the capacitance of n1 and n2, so C1 and C2 are 1% smaller (4.94 pF and
-3.82 pF). At tt f0 reads 97.03 kHz and 9.711 kHz against 97.05 kHz and 9.723 kHz before, and Q
-1.008 and 1.011 against 1.008 and 1.010 (benches ``ac_hi`` and ``ac_lo`` without samples,
-schematic).
+msd's gates couple n1 onto vcm, which then moves by 1.6% of n1 at f0 against 0.9% before, and
+msd loads n1 and n2. With C1 and C2 unchanged, f0 fell by 1.2% and Q rose by 0.9% and 1.6% at tt
+in the 100 kHz and 10 kHz ranges. C1 is now 4.88 pF and C2 3.87 pF, and at tt f0 reads 96.94 kHz
+and 9.741 kHz against 97.05 kHz and 9.723 kHz before, and Q 1.009 and 1.013 against 1.008 and
+1.010 (benches ``ac_hi`` and ``ac_lo`` without samples, schematic).
 
 The pco line now runs at a quarter of a tail through four tu of the core in series, and its
 diode and cascode are drawn at a quarter above the output units' density against the
@@ -229,10 +230,10 @@ schematic:
    range and −0.106 and −0.094 nA in the 10 kHz range at ss_cold, −0.30 and −0.24 nA, −0.081 and
    −0.069 nA at tt, and +0.61 and +0.68 nA, +0.069 and +0.015 nA at ff_hot. At tt f0 fell by 1.2%
    and 0.95% and Q rose by 0.85% and 1.6% in the 100 kHz and 10 kHz ranges (benches ``ac_hi``
-   and ``ac_lo`` without samples). The gates on n1 and n2 coupled those nodes onto vcm, which
-   moved by 1.6% of n1 at f0 against 0.9% before, and msd loaded n1 and n2. With msd's gate on
-   its own drain at n1 and n2 Q came back within 0.3%, and C1 and C2 were made 1% smaller for
-   f0. The output DC moved by less than 0.003 nA. Kept.
+   and ``ac_lo`` without samples). msd's gate on its own drain on n1 and n2 brought Q back within
+   0.3%, but the operating point of one mismatch sample of ``ac_hi`` at ss_cold then failed. The
+   sinks on n1 went back to a gate on vcm, the sink on n2 kept its own drain, and C1 and C2 were
+   set for f0 and Q as above. The output DC moved by less than 0.003 nA. Kept.
 3. pc and pco on tu of the core's width. A single 4 um by 128 um tu carried 2.15 times its
    eighth of a tail at ss_cold, because the long lv NMOS has a lower threshold, and lp read
    +0.80 nA in the 10 kHz range at ff_hot. Eight tu in series carried 0.96 of an eighth, and
