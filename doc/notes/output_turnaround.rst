@@ -144,8 +144,8 @@ error twice.
 
 The current of every copy, diode, sink and tail at the operating point of the ``out_dc`` deck
 gave two terms. Each sink (a tail cell at n1, n2 or a pin) ran above the tail under its pair,
-because the pair's source sits 0.1 to 0.2 V below n1 and the pins and the tail cell's output
-conductance passed that on. At ss_cold in the 100 kHz range the sinks at n1 and n2 ran 0.55 nA
+because the pair's source sits 0.1 to 0.2 V below n1 and the pins at tt and ss_cold and the
+tail cell's output conductance passed that on. At ss_cold in the 100 kHz range the sinks at n1 and n2 ran 0.55 nA
 (0.31%) high with their tu drains 7 mV above the tails', and those at the pins 0.31 nA high. The
 copies ran low, because pc and pco left their vds below their diodes'.
 
@@ -202,11 +202,12 @@ vdsat and moves the cell's drain only part of the way. This is the case in the 1
 tt, at the pins in the 10 kHz range at ss_cold and at n1 and n2 at ff_hot. The tail cell's own
 cascode keeps at least 130 mV of margin at every corner.
 
-msd's gates couple n1 onto vcm, which then moves by 1.6% of n1 at f0 against 0.9% before, and
-msd loads n1 and n2. With C1 and C2 unchanged, f0 fell by 1.2% and Q rose by 0.9% and 1.6% at tt
-in the 100 kHz and 10 kHz ranges. C1 is now 4.88 pF and C2 3.87 pF, and at tt f0 reads 96.94 kHz
-and 9.741 kHz against 97.05 kHz and 9.723 kHz before, and Q 1.009 and 1.013 against 1.008 and
-1.010 (benches ``ac_hi`` and ``ac_lo`` without samples, schematic).
+msd's gates couple n1 onto vcm, which then moves by 1.5% of n1 at f0 in the 100 kHz range at tt
+against 0.9% before, and msd loads n1 and n2. With every sink's gate on vcm and C1 and C2
+unchanged, f0 fell by 1.2% and Q rose by 0.9% and 1.6% at tt in the 100 kHz and 10 kHz ranges. C1
+is now 4.88 pF and C2 3.87 pF, and at tt f0 reads 96.94 kHz and 9.741 kHz against 97.05 kHz and
+9.723 kHz before, and Q 1.009 and 1.013 against 1.008 and 1.010 (benches ``ac_hi`` and ``ac_lo``
+without samples, schematic).
 
 The pco line now runs at a quarter of a tail through four tu of the core in series, and its
 diode and cascode are drawn at a quarter above the output units' density against the
@@ -249,7 +250,7 @@ schematic:
    edge of the 0.15 nA limit. With both a quarter denser every output row is met at all three
    corners (figures below). Kept.
 
-Figures of bench ``out_dc`` on the schematic after attempt 4:
+Figures of bench ``out_dc`` on the schematic with every change in place:
 
 .. list-table::
    :header-rows: 1
@@ -260,16 +261,16 @@ Figures of bench ``out_dc`` on the schematic after attempt 4:
      - Cascode margin, 100 kHz and 10 kHz range
    * - tt
      - −0.25, −0.17, +0.41, +0.03, −0.14 nA
-     - −0.075, −0.031, +0.049, −0.027, −0.058 nA
+     - −0.076, −0.032, +0.049, −0.028, −0.060 nA
      - 149 mV, 239 mV
    * - ss_cold
      - −0.70, −0.23, +0.60, −0.19, −0.43 nA
-     - −0.090, −0.027, +0.053, −0.037, −0.064 nA
+     - −0.091, −0.028, +0.053, −0.038, −0.066 nA
      - 28 mV, 103 mV
    * - ff_hot
-     - +0.37, −0.13, +0.11, +0.31, +0.19 nA
-     - +0.033, −0.005, −0.053, −0.053, −0.058 nA
-     - 130 mV, 211 mV
+     - +0.37, −0.13, +0.11, +0.31, +0.18 nA
+     - +0.033, −0.006, −0.054, −0.054, −0.059 nA
+     - 131 mV, 211 mV
 
 At ss_cold in the 100 kHz range the copies still give −0.50 nA of lp's −0.70 nA, almost all of it
 from the loop units under pc.
