@@ -9,10 +9,12 @@ xota1 vdd vss n1 n2 vcm nb1 nb2 nbc pc nc bp br hp ap dido_ota1
 xota2 vdd vss g2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
 
 * integrating capacitors
-* C2 is 3.86 pF, smaller than C1 by the lead capacitors' load on n2, so that
-* both nodes carry the same total and Q stays at 1.
-xc1 n1 vss cap_cmim w=57.7u l=57.7u $ 5 pF
-xc2 n2 vss cap_cmim w=50.7u l=50.7u $ 3.86 pF
+* C2 is smaller than C1 by the lead capacitors' load on n2, so that both nodes
+* carry the same total and Q stays at 1. The sinks on n1 couple n1 onto vcm through
+* msd, which raised Q by 1.3%, so C1 is 2.4% below its former 5 pF and C2 0.3% above
+* its former 3.86 pF. f0 and Q at tt then sit within 0.3% of their former values.
+xc1 n1 vss cap_cmim w=57.05u l=57.05u $ 4.88 pF
+xc2 n2 vss cap_cmim w=50.8u l=50.8u $ 3.87 pF
 
 * wire loads
 xw_n1 n1 vss cparasitic c=10f
