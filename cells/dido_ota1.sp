@@ -12,24 +12,23 @@ xmp g g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w
 .ends dido_ota1_pdiode
 
 * tail current
-.subckt dido_ota1_cell vss nb nbc out
+.subckt dido_ota1_tail vss nb nbc out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tail unit tu, 64 um2 for about 1.5% per tail
 xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail cascode tc
-.ends dido_ota1_cell
+.ends dido_ota1_tail
 
 * sinks, tail cells with their drains held at the pair's source
 * A tail cell whose drain sat at n1 or at a pin, 0.1 to 0.2 V above the pair's source,
 * ran up to 0.3% above the tail at the slow corner, and every unit's error had the same
 * sign. msd at the pair's density puts the cell's drain a pair's vgs below its gate.
 * The sink on n2 has msd's gate on its own drain, which sits at vcm, so that n2 does not
-* couple onto vcm, and it keeps the old name of the tail cell, which the planted fault's
-* patch names in its context. The sinks on n1 and on the pins have the gate on vcm,
-* because a gate on n1 left one mismatch sample without an operating point at ss_cold.
-.subckt dido_ota1_tail vss nb nbc out
+* couple onto vcm. The sinks on n1 and on the pins have the gate on vcm, because a gate
+* on n1 left one mismatch sample without an operating point at ss_cold.
+.subckt dido_ota1_sink_n2 vss nb nbc out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
 xmtc d nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as the tail's tc
 xmsd out out d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail, so its vgs is the pair's
-.ends dido_ota1_tail
+.ends dido_ota1_sink_n2
 
 .subckt dido_ota1_sink vss nb nbc vcm out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
@@ -39,15 +38,15 @@ xmsd out vcm d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.
 
 * input pair with its tail
 .subckt dido_ota1_pair vss inp inn nb nbc da db
-xtail vss nb nbc s dido_ota1_cell
+xtail vss nb nbc s dido_ota1_tail
 xma da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
 xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
 .ends dido_ota1_pair
 
 * input pair at twice the tail, two tails and two devices a side
 .subckt dido_ota1_pair2 vss inp inn nb nbc da db
-xtail1 vss nb nbc s dido_ota1_cell
-xtail2 vss nb nbc s dido_ota1_cell
+xtail1 vss nb nbc s dido_ota1_tail
+xtail2 vss nb nbc s dido_ota1_tail
 xma1 da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
 xma2 da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
 xmb1 db inn s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
@@ -78,7 +77,7 @@ xdia vdd dia dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xdib vdd dib dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xisrc1 vdd dia pc n2 dido_ota1_pbranch w=18u l=2u $ matches diode
 xisrc2 vdd dia pc n2 dido_ota1_pbranch w=18u l=2u $ matches diode
-xisnk vss nb2 nbc n2 dido_ota1_tail
+xisnk vss nb2 nbc n2 dido_ota1_sink_n2
 xilead dib n2 cap_cmim w=21.8u l=21.8u $ 0.71 pF, feeds the rising diode into n2
 
 * output pair into bp br hp ap
