@@ -1,5 +1,9 @@
 * dido_biquad testbed parts
 
+* The kit's rhigh model stalled every operating-point method in one mismatch sample of a planted
+* fault's run. A shunt of 10 TOhm on every node lets it converge and moves an output by 0.06 pA.
+.option rshunt=1e13
+
 * next stage of an output pin: 10k noiseless to vdd/2 with 0.5 pF,
 * its current (positive when it leaves the pin) appears as v(sense) in volts per ampere
 .subckt next_stage pin vmid sense
