@@ -28,11 +28,11 @@ bench sources, and each pair is driven differentially around vcm.
      - 2.953, 2.958 uS
      - 0.2926, 0.2930 uS
    * - excess phase at f0 of the damping, integrating and OTA2 loop units
-     - −0.15°, −0.26°, −0.53°
-     - +0.64°, +0.36°, +0.33°
+     - +0.05°, −0.26°, −0.53°
+     - +0.86°, +0.36°, +0.33°
    * - the same at 2 f0
-     - −0.13°, −1.08°, −1.04°
-     - +1.41°, +0.12°, +0.58°
+     - +0.28°, −1.08°, −1.04°
+     - +1.85°, +0.12°, +0.58°
    * - phase of the OTA1 output units (bp, br, hp, ap) at f0 and 2 f0
      - −1.96°, −3.91°
      - −1.22°, −2.43°
@@ -44,15 +44,15 @@ bench sources, and each pair is driven differentially around vcm.
      - 0.205, 0.093 uA
 
 The three Q-setting units cancel the lag of their PMOS diode with a lead capacitor (0.18 pF,
-0.71 pF and 0.35 pF), so their residual phase at f0 stays within 0.64° in both ranges. OTA1's
+0.71 pF and 0.35 pF), so their residual phase at f0 stays within 0.86° in both ranges. OTA1's
 output pair runs at twice the damping tail and each output takes one 9 um² copy per tail. No
 diode has a cascode, and the copies' cascodes sit on the replica lines pc (loop units) and pco
 (output units) from the bias tree. The bench holds pc and pco with replicas of its own.
 
 Bench ``core`` closes the loop with the same stand-ins and a current source on n1. It gives
-f0 = 97.02 kHz, Q = 1.001 (100 kHz range) and f0 = 9.516 kHz, Q = 0.982 (10 kHz range) for
+f0 = 97.33 kHz, Q = 0.992 (100 kHz range) and f0 = 9.544 kHz, Q = 0.973 (10 kHz range) for
 a tail ratio of 10.3 set in the bench. Raising the damping tail nb1 alone by 44% moves f0 by
-+0.42% and brings Q to 0.700 (ideal 1/1.44 = 0.694), which the rows gm1_step_f0 and gm1_step_q
++0.44% and brings Q to 0.693 (ideal 1/1.44 = 0.694), which the rows gm1_step_f0 and gm1_step_q
 hold at every corner.
 
 Follower
@@ -113,33 +113,33 @@ Bench ``bias`` loads each output with copies of the devices that it drives in th
      - 100 kHz range
      - 10 kHz range
    * - tail current nb1 (damping and output pairs), nb2 (integrating and loop pairs)
-     - 195.5 nA, 192.4 nA
-     - 19.24 nA, 19.24 nA
+     - 195.8 nA, 192.8 nA
+     - 19.28 nA, 19.28 nA
    * - tail ratio of nb2 between ranges
      - 10.00
      -
    * - follower bias fb
-     - 310.7 nA
-     - 31.0 nA
+     - 311.7 nA
+     - 31.1 nA
    * - vcm
      - 590.4 mV
      - 590.5 mV
    * - tail drain voltage of the replica
-     - 184 mV
+     - 185 mV
      - 163 mV
    * - settling of the tails after a range step up, down
-     - 8.0 us, 18.8 us
+     - 8.8 us, 17.9 us
      -
    * - supply current
-     - 0.71 uA
-     - 0.33 uA
+     - 0.74 uA
+     - 0.36 uA
 
 Whole circuit
 -------------
 
-Bench ``five`` gives f0 = 97.00 kHz, Q = 1.008 (100 kHz range) and f0 = 9.732 kHz, Q = 1.010
-(10 kHz range), a range ratio of f0 of 9.97. Bench ``idd`` gives 5.74 uA and 0.87 uA, which the
-blocks above account for (5.61 uA and 0.84 uA, with the bias tree at 0.71 uA and 0.36 uA). Both
+Bench ``five`` gives f0 = 96.95 kHz, Q = 1.009 (100 kHz range) and f0 = 9.748 kHz, Q = 1.013
+(10 kHz range), a range ratio of f0 of 9.95. Bench ``idd`` gives 5.77 uA and 0.87 uA, which the
+blocks above account for (5.63 uA and 0.85 uA, with the bias tree at 0.74 uA and 0.36 uA). Both
 f0 values sit inside the centring windows of the Architecture (Budgets), 95.1 to 100.2 kHz and
 9.70 to 9.92 kHz, the 10 kHz range close to its lower end.
 
@@ -155,11 +155,14 @@ Departures from the plan
 - Damping and output pairs sit on tail line nb1, and both integrating paths on nb2, so gm1 tunes
   Q at a fixed f0 (design review, R2). The tree gives nb1 a trim finger of its own in the
   100 kHz range.
-- C2 is 3.86 pF instead of 5 pF, because the lead capacitors of two loop units end on n2.
+- C1 is 4.88 pF and C2 3.87 pF instead of 5 pF each. Two loop units' lead capacitors end on n2,
+  and the sinks' msd devices couple n1 onto vcm (see the note on output DC at zero input).
+- Every sink against a tail is a tail cell under a device (msd) at the pair's density, which holds
+  the cell's drain where the tail's drain sits.
 - Tail units are 4 um by 16 um, four times the plan's area, which brought the spread of Q over
   30 samples from about 6% to 3% (σ). The larger gate load slows the tails' settling after a
-  range step to 7.8 us against the plan's 5 us, and the range-step row still holds (33.6 us at
-  tt, 41.8 us at ss_cold).
+  range step to 8.8 us against the plan's 5 us, and the range-step row still holds (23.5 us at
+  tt and at ss_cold, ``signoff run``).
 - The follower's common-gate branch and its first mirror both carry 2.5/8 of fb less iin, which
   keeps its largest output below OTA2's tail, and a PMOS clamp holds the pin when the input
   exceeds that. Its output diode carries fb/16, so the copies are small and fast. Its supply is

@@ -6,9 +6,10 @@ alone. Each finding below is a fault shown with a concrete case. The plan was fi
 circuit was drawn up, and every fix is in the circuit. A second reading of the plan added two
 cases (R1 and R2), which were run against the first cut.
 
-Present results come from runs of ``signoff sim signoff/biquad.toml BENCH --corner CORNER`` on the
-schematic of the whole circuit on 2026-12-25, unless the row names a block bench. Rows that are
-not met stand in the pending list of the sign-off configuration.
+Present results come from the whole sign-off run (``signoff run signoff/biquad.toml``) of the
+circuit after the repairs L1 to L9 below, on the schematic, on 2026-12-25, unless the row names a
+block bench or a make target. Rows that are not met stand in the pending list of the sign-off
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -23,22 +24,22 @@ not met stand in the pending list of the sign-off configuration.
      - binding row
      - f0_10k at the slow or fast corner, worst of 30 samples. Error factors that multiply were added, and the tail ratio of 10 ± 3% took the spread past the 1.5 window.
      - f0 is budgeted as a product per range. The range ratio is set on f0 by large units in the tree, with the same tail devices in both ranges, and each range is centred from its own slow and fast runs.
-     - f0_100k and f0_10k with 30 samples at every corner, and the tail ratio of the bias block bench. Met at every corner: worst of 30 samples 83.9 to 114.7 kHz and 8.38 to 11.40 kHz. Nominal 97.27 kHz and 9.77 kHz at tt, a range ratio of 9.95. Project row tail_ratio holds the tree's ratio to 10 ± 1%.
+     - f0_100k and f0_10k with 30 samples at every corner, and the tail ratio of the bias block bench. Met at every corner: worst of 30 samples 81.99 to 114.5 kHz and 8.11 to 11.06 kHz. Nominal 96.95 kHz and 9.748 kHz at tt (bench five), a range ratio of 9.95. Project row tail_ratio holds the tree's ratio to 10 ± 1%.
    * - DR2
      - binding row
      - q_100k and q_10k at the slow corner, worst of 30. Small loop units through two mirrors gave ±9 to 11%, and their poles alone raised Q to about 1.10.
      - The three Q-setting units have four times the area and no NMOS turn-around, and their lag is cancelled inside the unit.
-     - q_100k and q_10k with 30 samples, loop_pm rows, and the OTA bench. Met at every corner: worst of 30 samples 0.905 to 1.091 (100 kHz range) and 0.892 to 1.103 (10 kHz range), after the tail units were enlarged (note on Q spread). Unit phases are in DR13.
+     - q_100k and q_10k with 30 samples, loop_pm rows, and the OTA bench. Met at every corner: worst of 30 samples 0.932 to 1.095 (100 kHz range) and 0.926 to 1.102 (10 kHz range), after the tail units were enlarged (note on Q spread). Unit phases are in DR13.
    * - DR3
      - binding row
      - f0_10k and q_10k at the slow corner. OTA2 absorbs the DC error of zl (9 to 10 nA with a fixed 100 nA follower bias) against a 19 nA tail, and f0 falls to about 7.5 kHz.
      - zl's DC error is budgeted at 2.7 nA at the worst of 30 samples, the follower bias follows the range (about 45 nA in the 10 kHz range), and zl is matched to its sink.
-     - the follower block bench with 30 samples, and the 10 kHz rows. Project row zl_error_10k: −2.16 to 1.54 nA over 30 samples at the three corners, against ±2.7 nA.
+     - the follower block bench with 30 samples, and the 10 kHz rows. Project row zl_error_10k: −1.24 to 1.11 nA over 30 samples at the three corners, against ±2.7 nA.
    * - DR4
      - binding row
      - noise_bp at the typical corner. A recount with the PMOS thermal factor and a second mirror bank on the bp path gives 0.99 nA against 1 nA.
      - No second mirror bank on the bp path. The output units sit on a small output pair of their own.
-     - noise_bp. 0.78 nA at tt (limit 1 nA).
+     - noise_bp. 0.77 nA at tt (limit 1 nA).
    * - DR5
      - false pass
      - noise_bp read zero because .noise takes a node voltage and each output pin was held by an ideal source.
@@ -58,52 +59,52 @@ not met stand in the pending list of the sign-off configuration.
      - binding row
      - settle_range at the slow corner. A range-scaled vcm moves 70 mV on a step, and a peak detector reads that DC shift as amplitude.
      - vcm comes from a fixed branch, and the settling time is taken from a one-period quadrature amplitude at 100 kHz.
-     - settle_range, and a test of the measurement on a tone with a decaying DC step (passes). 33.6 us at tt and 41.8 us at ss_cold (limit 50 us). vcm moves by 0.08 mV on a range step (bias block bench).
+     - settle_range, and a test of the measurement on a tone with a decaying DC step (passes). 23.5 us at tt and at ss_cold (limit 50 us). vcm moves by 0.08 mV on a range step (bias block bench).
    * - DR9
      - false result
      - any AC, noise or loop run whose operating point fails falls back to a short transient and reports figures of an unsettled circuit.
      - Every AC, noise and loop deck prints v(n1) − v(vcm) and v(n2) − v(vcm), bounded at ±40 mV by rows of the project, and the start-up file gives the fallback a 3 ms transient.
-     - the ``op_*`` rows of signoff/biquad.toml. Every ``op_*`` row holds at every corner, within 31 mV at the worst sample. One sample of the 10 kHz AC run once failed its operating point during the first cut and was not seen again.
+     - the ``op_*`` rows of signoff/biquad.toml. Every ``op_*`` row holds at every corner, within 20 mV at the worst sample. One sample of a planted fault's AC run lost its operating point to the rhigh model after the L8 repair, and the benches now carry a 10 TOhm shunt on every node (note on the lost operating point).
    * - DR10
      - estimate
      - idd_10k stretch. A fixed 1.0 uA follower made the 10 kHz estimate impossible.
      - The follower bias scales with the range and the tree is split into fixed and range-scaled parts.
-     - idd_100k and idd_10k. 0.93 uA in the 10 kHz range and 5.38 uA in the 100 kHz range at tt.
+     - idd_100k and idd_10k. 0.87 uA in the 10 kHz range and 5.77 uA in the 100 kHz range at tt.
    * - DR11
      - estimate
      - the OTA budget assumed n = 1.29 where the model gives about 1.17.
      - Numbers corrected, n measured by the OTA bench.
-     - OTA bench: n = 1.24 (100 kHz range) and 1.22 (10 kHz range), gm 2.99 uS from a 192 nA tail, typical corner.
+     - OTA bench: n = 1.24 (100 kHz range) and 1.23 (10 kHz range), gm 2.98 uS from a 192 nA tail, typical corner.
    * - DR12
      - binding row
      - tf_gain, tf_phase and ap_phase_f0. Output units on the slow loop diodes lag the follower's copies by about 15° at 2 f0, and ap at 2 f0 is a difference of such terms.
      - Each OTA has a second pair with small fast diodes for the output units, and the follower runs at a higher bias in the 100 kHz range.
-     - tf_gain, tf_phase, ap_phase_f0, and the OTA bench (output units lag 1.8° at f0 and 3.7° at 2 f0, typical). tf_gain 0.58, 0.59 and 0.88 dB, tf_phase 11.7°, 10.9° and 14.0°, ap_phase_f0 −187.9°, −187.1° and −189.2° at tt, ss_cold and ff_hot.
+     - tf_gain, tf_phase, ap_phase_f0, and the OTA bench (OTA1's output units lag 2.0° at f0 and 3.9° at 2 f0, typical). tf_gain 0.82, 0.56 and 1.17 dB, tf_phase 12.8°, 11.7° and 14.6°, ap_phase_f0 −188.7°, −188.1° and −189.8° at tt, ss_cold and ff_hot.
    * - DR13
      - binding row
      - tf_gain and tf_phase. Compensating the loop units' lag by the damping ratio fixes Q only, and uncompensated Q is about 1.3.
      - Each Q-setting unit cancels its diode lag with a lead capacitor that tracks the MOS corners.
-     - OTA bench: the loop and integrating units are within 0.4° at f0 and 0.8° at 2 f0 in both ranges at the typical corner. q and tf rows. Project rows ``unit_phase_*`` hold each unit within ±2° at f0 in both ranges at every corner (largest 1.29° at ff_hot).
+     - OTA bench: the loop and integrating units are within 0.4° at f0 and 0.8° at 2 f0 in both ranges at the typical corner. q and tf rows. Project rows ``unit_phase_*`` hold each unit within ±2° at f0 in both ranges at every corner (largest 1.23°, at ff_hot).
    * - DR14
      - binding row
      - tf_phase 15.7° at the fast corner from the follower alone, because the well-matched zl diode puts its pole below 2 MHz at 200 nA.
      - The follower runs at about 300 nA in the 100 kHz range. Its output diode and copies were later made small and fast at fb/16, so that their mismatch stays small in nanoamps although it is large in per cent (note on follower phase).
-     - follower block bench and tf_phase. Follower copies lag 3.8° at f0 and 7.6° at 2 f0 (tt). tf_phase as in DR12.
+     - follower block bench and tf_phase. Follower copies lag 4.1° at f0 and 8.4° at 2 f0 (docf bench, tt). tf_phase as in DR12.
    * - DR15
      - binding row
      - f0_10k at the slow corner, worst of 30, centred at 9.60 kHz: 7.88 kHz. The product left out zl's error and the lag left in the loop units.
      - Product corrected (nominal 9.70 to 9.92 kHz), and the lag cancelled inside the units.
-     - f0_10k. Nominal 9.81 kHz at the typical corner. Worst of 30 samples 8.38 kHz at ss_cold.
+     - f0_10k. Nominal 9.748 kHz at the typical corner. Worst of 30 samples 8.11 kHz at ss_cold.
    * - DR16
      - false pass
      - cf_loop_pm run in one range only, while the follower's input pole differs 6.7 times between ranges.
      - cf_loop prints the margin for each range, and the lead zero of the regulating amplifier is set by a diode's 1/gm that follows the bias.
-     - cf_loop_pm at 1 pF and 10 pF, both ranges. Worst of both ranges and both photodiodes 54.1° at tt, 52.8° at ss_cold and 56.5° at ff_hot.
+     - cf_loop_pm at 1 pF and 10 pF, both ranges. Worst of both ranges and both photodiodes 57.5° at tt, 58.9° at ss_cold and 58.0° at ff_hot.
    * - DR17
      - estimate
      - noise_bp recounts to 0.89 nA with the loop pair's input noise.
      - Budget 0.90 nA.
-     - noise_bp. 0.78 nA at tt (limit 1 nA).
+     - noise_bp. 0.77 nA at tt (limit 1 nA).
    * - DR18
      - limit choice
      - tf_gain, tf_phase and tone_five drafted at 1 dB, 15° and 1 dB would reject the few degrees of lag that remain after cancellation.
@@ -112,10 +113,87 @@ not met stand in the pending list of the sign-off configuration.
    * - R1
      - binding row
      - The benches set no mean photocurrent. A photodiode only sources current, so a tone needs a mean at least as large as its peak, which OTA2 must absorb at DC. This lowers gm2 by 1 − (I/It)², and a 30 nA mean exceeds OTA2's tail in the 10 kHz range before a range step.
-     - Every bench carries a mean photocurrent at least as large as its tone (30 nA in the 100 kHz AC rows, 3 nA in the 10 kHz rows, 30 nA under the 30 nA tone of the range step). No sink removes the mean before n1 yet, so the mean that the 10 kHz range accepts is a datasheet limit.
-     - every row with the means above. Fixed in the benches. The sink is still open and listed as mean_photocurrent_sink (note on the mean photocurrent).
+     - Every bench carries a mean photocurrent at least as large as its tone (30 nA in the 100 kHz AC rows, 3 nA in the 10 kHz rows, 30 nA under the 30 nA tone of the range step). No sink removes the mean before n1, so the mean that each range accepts is a datasheet limit.
+     - every row with the means above. Fixed in the benches. f0 against the mean is measured by ``make f0-mean`` (L5), and the datasheet statement stands in the pending list as mean_photocurrent_datasheet.
    * - R2
      - binding row
      - gm1 moved f0 as well as Q, because OTA1's damping pair also drove the integrating path, so ω0² = gm1 gm2/(C1 C2). Raising gm1 by 44% moved f0 from 100 kHz to 120 kHz.
      - Damping and output pairs sit on tail line nb1, and both integrating paths (OTA1 into n2, OTA2 into n1) on nb2, so D = s² C1 C2 + s C2 gm1 + gm2².
-     - project rows gm1_step_f0 and gm1_step_q (core block bench, nb1 tail raised by 44%). Fixed: f0 moves by 0.40% to 0.44% and Q falls to 0.69 to 0.71 at the three corners.
+     - project rows gm1_step_f0 and gm1_step_q (core block bench, nb1 tail raised by 44%). Fixed: f0 moves by 0.41% to 0.46% and Q falls to 0.686 to 0.704 at the three corners.
+
+Review of the first landing
+---------------------------
+
+The review of the first landing ran the whole circuit's weak spots with benches of their own at
+tt, ss_cold, ff_hot and the crossings, and found nine faults between the blocks and at limits that
+no row held (L1 to L9). Each now has a project row or a run. The figures are from the same
+sign-off run as above, given as tt, ss_cold and ff_hot where a row runs at all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 30 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, present result
+   * - L1
+     - binding row
+     - settle_range at ss_cold with a 10 pF photodiode, 73.8 us against 50 us. The 10 kHz range was overloaded before the step, the pin ran to about 0.77 V, and the sink gate line (about 12 pF) was driven by one fb/8 diode.
+     - A clamp holds the pin within about 0.15 V of regulation, the sink units are 0.4 um by 64 um (about 3 pF of gate line), and the line's diode takes a whole fb unit into two sink units (note on the range step with a 10 pF photodiode).
+     - Project row settle_range_10p (bench settle_10p, tt and ss_cold, 50 us or less). Met: 31.7 us and 36.5 us.
+   * - L2
+     - function, misleading figure
+     - lp stopped following a DC input at about 15 nA (10 kHz range) and 104 nA (100 kHz range) at tt, because the first mirror cut off at 2.5/8 of fb while the pin still looked regulated. The note on the mean photocurrent gave 29 nA.
+     - No bypass into the turn node. The input sinks and the first mirror both carry 2.5/8 of fb, below OTA2's tail, and the clamp takes the excess (note on the follower's input range). The note was corrected.
+     - Project rows input_range_100k (60 nA or more) and input_range_10k (6 nA or more), bench input_range. Met: 101.5, 88.2 and 123.5 nA, and 9.66, 8.13 and 8.21 nA.
+   * - L3
+     - function
+     - The output pairs' NMOS turn-around cascodes sat at 2 to 67 mV against a vdsat of about 110 mV, so the outputs carried DC at zero input (bp −1.48 nA at tt, −3.94 nA at ff, 1.08 V, 70 °C in the 100 kHz range).
+     - No NMOS turn-around and no cascoded diode is left in the core. The output units copy their PMOS diode against a tail-matched sink, the copies' cascodes sit on the replica lines pc and pco, every sink holds its tail cell's drain at the pair's source, and the follower's sinks sit on a replica of the regulating amplifier (notes on output DC at zero input and on the follower's DC error).
+     - Project rows dc_lp, dc_bp, dc_hp, dc_br and dc_ap in each range (bench out_dc, ±1.5 nA and ±0.15 nA, 5% of the range's full scale), cascode_margin_100k and cascode_margin_10k (0 mV or more), follower_dc_100k and follower_dc_10k. All met. Largest output DC −0.70 nA (lp, ss_cold) in the 100 kHz range and −0.090 nA (lp, ss_cold) in the 10 kHz range. Least cascode margin 28 mV (ss_cold, 100 kHz range). At the crossing ff, 1.08 V, 70 °C ap reads −0.159 nA in the 10 kHz range (crossings table), which stands in the pending list.
+   * - L4
+     - reliability
+     - 300 nA for 290 us into the 10 kHz range drove the pin to 2.6 V at tt and 3.5 V at ss_cold, and lp took 250 to 300 us to come back within 2%.
+     - A PMOS clamp from the pin to ground, gated by the regulating amplifier, takes the excess once the common-gate branch runs out. The branch stays below OTA2's tail, so n2 does not rail (note on the input pin during overload).
+     - Project rows overload_pin_100k and overload_pin_10k (vdd less the pin voltage, 0 mV or more) and overload_recovery_100k and overload_recovery_10k (1.5 times the in-range settling or less), bench overload. Met: least margin 619 mV and 656 mV (ss_cold), recovery 1.24 and 1.24 at worst (ss_cold).
+   * - L5
+     - function
+     - f0 of the 10 kHz range fell 0.5% to 0.9% per nA of mean photocurrent.
+     - Measured in each range and stated in the datasheet. Cancelling the mean ahead of the loop is left to a mode after the specification (note on f0 against the mean photocurrent).
+     - Bench f0_mean, run by ``make f0-mean`` outside CI. −0.078, −0.091 and −0.060 %/nA at 30 nA (100 kHz range) and −1.06, −1.21 and −0.82 %/nA at 3 nA (10 kHz range). The datasheet statement is in the pending list.
+   * - L6
+     - false result after drawing
+     - The loop bench built its loop from the OTA cells and copies of C1 and C2, so a drawn core would still be judged on the schematic.
+     - dido_core brings OTA2's input out on g2, tied to n2 in dido_biquad, and the loop bench breaks the loop between n2 and g2 on the core (note on the loop bench).
+     - loop_pm_100k and loop_pm_10k. Met: 52.8°, 53.8° and 51.5°, and 53.2°, 54.0° and 52.2°. They move to the extracted core with the drawn-core work.
+   * - L7
+     - reproducibility
+     - tools/plot_five.py needed matplotlib, which nothing installed.
+     - ``make plots`` installs the plot requirements and remakes every committed plot.
+     - ``make plots`` on a clean clone with an empty HOME, run with the final CI run of this repair.
+   * - L8
+     - estimate
+     - bp spiked to about 320 nA for about 1 us after the range stepped up.
+     - The tail lines ramp after a step up. The replica's follower has a current limit and a drain clamp, reaches the core's lines through 1 MOhm (rhigh), and the generator's add group is parked instead of switched (note on the band-pass peak after a range step).
+     - Project rows step_peak_up and step_peak_down (bench step, tt, 60 nA or less). Met: 24.1 nA and 37.3 nA.
+   * - L9
+     - function under mismatch
+     - tf_gain over 30 samples at tt spread from 0.70 to 3.81 dB, worst ap at f0 in the 10 kHz range.
+     - The output units have no NMOS turn-around, OTA1's output pair runs at twice the damping tail with one 6 um by 1.5 um copy per tail, OTA2's output units are 3 um by 1.5 um, and the follower's first mirror is 3.5 um by 1.45 um (note on gain error under mismatch).
+     - Project row tf_gain_mismatch (bench five, 30 samples, tt, 1.5 dB or less). Not met: 2.67 dB at sample 29, 10 of 30 above. Three attempts on the output units and four on the follower are recorded, and the row stands in the pending list. tf_phase is met (12.8°, 11.7° and 14.6°).
+
+The supply limit holds after the repairs. idd_100k reads 5.77 uA at tt against 5.38 uA before
+them. The output units carrying their whole tail from vdd to vss added about 0.35 uA net, the pco line
+at a quarter of a tail 30 nA, and the parking of the generator group 30 nA in the 10 kHz range
+only.
+
+The crossings (ss at 1.08 V and 0 °C, ff at 1.08 V and 70 °C, ss with bcs passives, ff with wcs
+passives) are run by ``make crossings`` outside CI, which writes the table in the crossings page.
+Every block bench runs and meets its rows there. Of the whole circuit's rows, only dc_ap_10k misses,
+at ff with 1.08 V and 70 °C.
+
+Two planted faults are caught by the sign-off run. ota1_half_copy draws one copy of OTA1's
+integrating unit at half width and fails f0_100k. follower_no_lead takes the lead network (capacitor, diode and its sink) out of
+the follower's regulating amplifier and fails cf_loop_pm.

@@ -11,7 +11,7 @@ band-pass response as the ac_hi and ac_lo benches do, so its points at 30 nA and
 f0. The slope is taken from the means on either side of the row mean (20 and 40 nA, 2 and 4 nA).
 No row holds these figures. The bench is run by ``make f0-mean`` at tt, ss_cold and ff_hot.
 
-.. list-table:: f0 in kHz against the mean, schematic, ``signoff sim signoff/biquad.toml f0_mean --corner CORNER``
+.. list-table:: f0 in kHz against the mean, schematic, ``make f0-mean`` (``signoff sim signoff/biquad.toml f0_mean --corner CORNER``), run on the circuit of the design review's L1 to L9 repairs
    :header-rows: 1
 
    * - Range and mean
@@ -19,48 +19,49 @@ No row holds these figures. The bench is run by ``make f0-mean`` at tt, ss_cold 
      - ss_cold
      - ff_hot
    * - 100 kHz range, 10 nA
-     - 98.25
-     - 88.01
-     - 113.0
+     - 97.89
+     - 87.69
+     - 112.1
    * - 100 kHz range, 30 nA
-     - 97.27
-     - 87.10
-     - 111.9
+     - 96.95
+     - 86.72
+     - 111.3
    * - 100 kHz range, 60 nA
-     - 93.60
-     - 83.39
-     - 108.3
+     - 93.39
+     - 82.97
+     - 108.2
    * - 100 kHz range, 100 nA
-     - 82.20
-     - 114.4
-     - 98.52
+     - (20.04)
+     - (80.18)
+     - 100.3
    * - slope at 30 nA
-     - −0.080 %/nA
-     - −0.087 %/nA
-     - −0.072 %/nA
+     - −0.078 %/nA
+     - −0.091 %/nA
+     - −0.060 %/nA
    * - 10 kHz range, 1 nA
-     - 9.906
-     - 8.914
-     - 11.17
+     - 9.895
+     - 8.898
+     - 10.87
    * - 10 kHz range, 3 nA
-     - 9.774
-     - 8.813
-     - 10.93
+     - 9.748
+     - 8.750
+     - 10.75
    * - 10 kHz range, 5 nA
-     - 9.525
-     - 8.587
-     - 10.58
+     - 9.481
+     - 8.474
+     - 10.52
    * - 10 kHz range, 10 nA
-     - 8.295
-     - 7.374
-     - 9.121
+     - (10.76)
+     - (9.585)
+     - (9.486)
    * - slope at 3 nA
-     - −0.97 %/nA
-     - −0.92 %/nA
-     - −1.36 %/nA
+     - −1.06 %/nA
+     - −1.21 %/nA
+     - −0.82 %/nA
 
-At 10 nA the 10 kHz range is below the specification's 8 kHz at ss_cold, and n2 sits 37 to 47 mV
-from vcm. At ss_cold a mean of 100 nA is above the DC range of the follower's first mirror (about
-88 nA at 0 °C), and the band-pass peak found there (114.4 kHz) is no longer that of the biquad. The
-mean that each range accepts is therefore a datasheet limit until a sink removes the mean ahead of
-the loop.
+Figures in parentheses lie above the input range of their range and corner (101.5 nA and 88.2 nA
+at tt and ss_cold in the 100 kHz range, and 9.66, 8.13 and 8.21 nA at tt, ss_cold and ff_hot in
+the 10 kHz range, bench ``input_range``). There the follower's clamp takes part of the mean and
+the band-pass peak is no longer that of the biquad. The mean that each range accepts is therefore
+the input range of the note on the follower's input range, less the peak of the tone, and the
+datasheet will give it with f0 against the mean.

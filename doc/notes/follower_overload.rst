@@ -19,5 +19,6 @@ the current of the common-gate branch at the time, while the first mirror behind
 range is now measured on the whole circuit (see the note on the follower's input range).
 
 No sink removes the mean before n1, because the mean depends on the light and a fixed sink would
-only move the error. The mean that the 10 kHz range accepts is therefore a datasheet limit, and a
-sink that follows the mean stands in the pending list.
+only move the error. The mean that each range accepts is therefore a datasheet limit (see the
+note on f0 against the mean photocurrent). A sink that follows the mean is left to a mode after
+the specification.

@@ -10,8 +10,8 @@ the regulating amplifier also put a pole-zero doublet near 75 kHz, which added l
 peaking between 100 and 200 kHz.
 
 The follower was reworked (see the block page). The regulating amplifier runs at about 1 uA with
-its lead zero near 1.3 MHz, the common-gate branch at 5/8 of fb, the first mirror at 2.5/8 of fb,
-and the output diode and its four copies are one small device at fb/16. The copies now lag by
-3.8° at f0 and 7.6° at 2 f0, and the phase error of the five outputs is 11.7° at tt, 10.9° at
-ss_cold and 14.0° at ff_hot (``signoff sim signoff/biquad.toml five --corner CORNER``,
-schematic). The all-pass phase at f0, a stretch row, moved from −193.8° to −187.9° at tt.
+its lead zero near 1.3 MHz, and the output diode and its four copies are one small device at
+fb/16, so their pole stays near 2.7 MHz in the 100 kHz range. The common-gate branch and the first
+mirror carry 2.5/8 of fb (see the note on the follower's input range). The copies lag iin by
+about 4° at f0 and 8° at 2 f0 (bench ``docf``, tt, schematic), and the phase error of the five
+outputs is met at every corner (row tf_phase, with its figures in the design review).

@@ -202,3 +202,18 @@ and the core's output units need the same treatment.
 
 The project row tf_gain_mismatch holds the worst of 30 samples to 1.5 dB at the typical corner.
 It is not met and stands in the pending list with its figure from the whole sign-off run.
+
+After the range-step and output DC repairs
+------------------------------------------
+
+The repairs of the tail lines (note on the band-pass peak after a range step) and of the sinks
+(note on output DC at zero input) added devices, so every later device draws anew. The row read
+1.78 dB with 5 of 30 samples above 1.5 dB before them (mean 1.18 dB, σ 0.34 dB) and reads
+2.67 dB at sample 29 with 10 above after them (mean 1.42 dB, σ 0.54 dB), both from ``signoff run``
+at tt on the schematic. Runs with ``--seed 2`` gave 2.80 dB with 8 above before the sink repair
+and 2.16 dB with 6 above after it, and the circuit with the tail-line devices present but
+disconnected read the same as with them connected. The repairs therefore did not move the
+spread by a measurable amount, and a sixth to a third of the samples exceed 1.5 dB on each draw.
+The remedy stays the one above, four times the area of the follower's first mirror and copies and
+of the output units at four times their bias. The follower's share alone (about 0.3 uA) exceeds
+the 0.23 uA left below the supply limit at tt (idd_100k 5.77 uA).

@@ -98,6 +98,10 @@ jumps by 2 mV at the edge, covers 64% of its rise from 0.130 V to 0.223 V in the
 comes within 2 mV of its final value in 10 us without overshoot (scratch run of bench ``step`` at
 tt, from the schematic).
 
+The rhigh model later stalled the operating point of one mismatch sample of a planted fault's
+run, and the whole-circuit benches now carry a 10 TOhm shunt on every node (see the note on the
+lost operating point).
+
 The clamp's gate is the follower's supply node, which the limiter holds at vdd whenever the
 follower takes less than its limit. In both ranges and at power-up the follower takes the 20 nA
 of its sink, so the clamp is off at every operating point and holds no node at power-up through
