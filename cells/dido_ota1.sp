@@ -24,16 +24,10 @@ xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.5
 * The sink on n2 has msd's gate on its own drain, which sits at vcm, so that n2 does not
 * couple onto vcm. The sinks on n1 and on the pins have the gate on vcm, because a gate
 * on n1 left one mismatch sample without an operating point at ss_cold.
-.subckt dido_ota1_sink_n2 vss nb nbc out
+.subckt dido_ota1_sink vss nb nbc gate out
 xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
 xmtc d nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as the tail's tc
-xmsd out out d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail, so its vgs is the pair's
-.ends dido_ota1_sink_n2
-
-.subckt dido_ota1_sink vss nb nbc vcm out
-xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
-xmtc d nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as the tail's tc
-xmsd out vcm d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail, so its vgs is the pair's
+xmsd out gate d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail, so its vgs is the pair's
 .ends dido_ota1_sink
 
 * input pair with its tail
@@ -77,7 +71,7 @@ xdia vdd dia dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xdib vdd dib dido_ota1_pdiode w=18u l=2u $ 36 um2, about 2% per mirror
 xisrc1 vdd dia pc n2 dido_ota1_pbranch w=18u l=2u $ matches diode
 xisrc2 vdd dia pc n2 dido_ota1_pbranch w=18u l=2u $ matches diode
-xisnk vss nb2 nbc n2 dido_ota1_sink_n2
+xisnk vss nb2 nbc n2 n2 dido_ota1_sink
 xilead dib n2 cap_cmim w=21.8u l=21.8u $ 0.71 pF, feeds the rising diode into n2
 
 * output pair into bp br hp ap
