@@ -124,8 +124,7 @@ The outputs that carry a direct term of the follower (lp through zl, and br, hp 
 DC at zero input, up to 3.9 nA in the 100 kHz range and 1.9 nA in the 10 kHz range on lp at the
 fast corner. The bench prints the follower's own error on zl (``zl_hi_na``, ``zl_lo_na``), which
 was 3.3 nA of it in the 100 kHz range there. That part has since been repaired (see the note on
-the follower's DC error at zero input), and the pending list gives each output row that is still
-missed its figure.
+the follower's DC error at zero input). The rest came from the core and is repaired below.
 
 lp and ap at the slow corner
 ----------------------------
