@@ -36,13 +36,13 @@ foreach high 1 0
 
   * the follower's loop copy zl, from the unit currents that balance it at n1
   let into_n1 = @n.xtb.xdut.xcore.xota1.xdsrc1.xmc.nsg13_lv_pmos[ids] + @n.xtb.xdut.xcore.xota1.xdsrc2.xmc.nsg13_lv_pmos[ids] + @n.xtb.xdut.xcore.xota2.xlsrc1.xmc.nsg13_lv_pmos[ids] + @n.xtb.xdut.xcore.xota2.xlsrc2.xmc.nsg13_lv_pmos[ids]
-  let out_of_n1 = @n.xtb.xdut.xcore.xota1.xdsnk.xmtc.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xota2.xlsnk.xmtc.nsg13_lv_nmos[ids]
+  let out_of_n1 = @n.xtb.xdut.xcore.xota1.xdsnk.xcell.xmtc.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xota2.xlsnk.xcell.xmtc.nsg13_lv_nmos[ids]
   let zl_na = (out_of_n1 - into_n1 - ipin)*1e9
   echo "zl_{$range}_na = $&zl_na"
 
   * least vds - vdsat over the cascodes of every copy, sink and tail of the core
   let least = 1e3
-  foreach dev xota1.xpd.xtail.xmtc xota1.xdsnk.xmtc xota1.xpi.xtail.xmtc xota1.xisnk.xmtc xota1.xpo.xtail1.xmtc xota1.xpo.xtail2.xmtc xota1.xkbp.xmtc xota1.xkbr.xmtc xota1.xkhp.xmtc xota1.xkap1.xmtc xota1.xkap2.xmtc xota2.xpl.xtail.xmtc xota2.xlsnk.xmtc xota2.xpo.xtail.xmtc xota2.xklp.xmtc xota2.xkhp.xmtc
+  foreach dev xota1.xpd.xtail.xmtc xota1.xdsnk.xcell.xmtc xota1.xpi.xtail.xmtc xota1.xisnk.xcell.xmtc xota1.xpo.xtail1.xmtc xota1.xpo.xtail2.xmtc xota1.xkbp.xcell.xmtc xota1.xkbr.xcell.xmtc xota1.xkhp.xcell.xmtc xota1.xkap1.xcell.xmtc xota1.xkap2.xcell.xmtc xota2.xpl.xtail.xmtc xota2.xlsnk.xcell.xmtc xota2.xpo.xtail.xmtc xota2.xklp.xcell.xmtc xota2.xkhp.xcell.xmtc
     let m = 1e3*(@n.xtb.xdut.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xtb.xdut.xcore.{$dev}.nsg13_lv_nmos[vdss])
     let least = (m lt least)*m + (m ge least)*least
   end

@@ -22,8 +22,7 @@ xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.5
 * ran up to 0.3% above the tail at the slow corner, and every unit's error had the same
 * sign. msd on vcm at the pair's density puts the cell's drain where the tail's is.
 .subckt dido_ota2_sink vss nb nbc vcm out
-xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as the tail's tu
-xmtc d nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as the tail's tc
+xcell vss nb nbc d dido_ota2_tail
 xmsd out vcm d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail, so its vgs is the pair's
 .ends dido_ota2_sink
 
