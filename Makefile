@@ -1,16 +1,22 @@
 SHELL := /bin/bash
 CONFIG := signoff/biquad.toml
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCH ?= five
 CORNER ?= tt
 
-.PHONY: deps plot-deps main test bench f0-mean plots crossings clean
+.PHONY: deps plot-deps main test bench f0-mean plots crossings kit-rules clean
+
+# tests/test_kit_rules.py runs the layout script with this interpreter when pytest's own lacks klayout
+export LAYOUT_PYTHON
 
 deps:
 	command -v ngspice >/dev/null || { apt-get update && apt-get install -y ngspice; }
 	command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt \
 	    || $(PYTHON) -m pip install --quiet --break-system-packages -r requirements.txt
+	$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout \
+	    || $(LAYOUT_PYTHON) -m pip install --quiet --break-system-packages klayout
 
 # the five responses of the whole circuit at the typical corner
 main: deps
@@ -45,6 +51,10 @@ plots: plot-deps
 crossings: deps
 	signoff validate tools/crossings.toml
 	$(PYTHON) tools/crossings.py doc/crossings.rst
+
+# LU.b and the wide-metal spacing rules on the drawn core
+kit-rules: deps
+	$(LAYOUT_PYTHON) tools/kit_rules.py build/gds/dido_core.gds
 
 # one bench at one corner: make bench BENCH=ac_hi CORNER=ss_cold
 bench:
