@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCH ?= five
 CORNER ?= tt
 
-.PHONY: deps plot-deps main test bench f0-mean plots crossings kit-rules clean
+.PHONY: deps plot-deps main gds test bench f0-mean plots crossings kit-rules clean
 
 # tests/test_kit_rules.py runs the layout script with this interpreter when pytest's own lacks klayout
 export LAYOUT_PYTHON
@@ -24,9 +24,15 @@ main: deps
 	signoff sim $(CONFIG) ac_hi --corner tt
 	signoff sim $(CONFIG) ac_lo --corner tt
 
-test: deps
+# the drawn core, from the kit's PCells
+gds: deps
+	$(LAYOUT_PYTHON) layout/dido_core.py build/gds/dido_core.gds
+
+test: deps gds
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	$(LAYOUT_PYTHON) tools/kit_rules.py build/gds/dido_core.gds
+	status=0; signoff run signoff/dido_core.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # band-pass f0 against the mean photocurrent, which no row runs
@@ -46,6 +52,8 @@ plots: plot-deps
 	rm -rf build/plots
 	signoff sim $(CONFIG) five --corner tt --samples 0 --out build/plots/five -j 2
 	$(PYTHON) tools/plot_five.py build/plots/five/spec/five/tt doc/five_responses.png
+	$(MAKE) gds
+	$(LAYOUT_PYTHON) tools/plot_layout.py build/gds/dido_core.gds doc/core_layout.png
 
 # each block's shortest bench and the five bench at the crossings, outside CI
 crossings: deps
@@ -53,7 +61,7 @@ crossings: deps
 	$(PYTHON) tools/crossings.py doc/crossings.rst
 
 # LU.b and the wide-metal spacing rules on the drawn core
-kit-rules: deps
+kit-rules: gds
 	$(LAYOUT_PYTHON) tools/kit_rules.py build/gds/dido_core.gds
 
 # one bench at one corner: make bench BENCH=ac_hi CORNER=ss_cold

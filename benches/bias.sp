@@ -15,19 +15,19 @@ xdut vdd 0 iref rng vcm nb1 nb2 nbc pc pco fb dido_bias
 vtail1 vload pair1 0
 xpair1 pair1 vcm tail1 0 sg13_lv_nmos w=20u l=2u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ pair stand-in
 xtc1 tail1 nbc tu1 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tc
-xtu1 tu1 nb1 0 0 sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tu
+xtu1 tu1 nb1 0 0 sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tu
 xpair1b vload vcm tail1b 0 sg13_lv_nmos w=20u l=2u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ pair stand-in
 xtc1b tail1b nbc tu1b 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tc
-xtu1b tu1b nb1 0 0 sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tu
+xtu1b tu1b nb1 0 0 sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tu
 
 * tails on nb2, the first one measured
 vtail2 vload pair2 0
 xpair2 pair2 vcm tail2 0 sg13_lv_nmos w=20u l=2u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ pair stand-in
 xtc2 tail2 nbc tu2 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tc
-xtu2 tu2 nb2 0 0 sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tu
+xtu2 tu2 nb2 0 0 sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tu
 xpair2b vload vcm tail2b 0 sg13_lv_nmos w=40u l=2u ng=2 as=11.6p ad=11.6p ps=81.16u pd=81.16u $ two pair stand-ins
 xtc2b tail2b nbc tu2b 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ two tc
-xtu2b tu2b nb2 0 0 sg13_lv_nmos w=8u l=16u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ two tu
+xtu2b tu2b nb2 0 0 sg13_lv_nmos w=8u l=16u ng=4 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ two tu
 
 * loop copy cascode at half the measured tail current, one measured and five as gate load
 fpcu vload pcu_source vtail1 0.5

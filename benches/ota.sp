@@ -14,11 +14,11 @@ vcm vcm 0 {vcmdc}
 vxr xr 0 0.6
 ib1 vb x1 {itail}
 xrc1 x1 nbc r1 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xru1 r1 nb1 0 0 sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xru1 r1 nb1 0 0 sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 bnb1 nb1 0 v=max(0.05, min(0.7, 0.4 + 20*(v(x1)-v(xr))))
 ib2 vb x2 {itail}
 xrc2 x2 nbc r2 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xru2 r2 nb2 0 0 sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xru2 r2 nb2 0 0 sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 bnb2 nb2 0 v=max(0.05, min(0.7, 0.4 + 20*(v(x2)-v(xr))))
 ibc vb nbc {itail}
 xrbc nbc nbc sbc 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

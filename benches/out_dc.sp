@@ -34,40 +34,12 @@ foreach high 1 0
   echo "br_{$range}_na = $&br_na"
   echo "ap_{$range}_na = $&ap_na"
 
-  * the follower's loop copy zl, from the unit currents that balance it at n1
-  let into_n1 = @n.xtb.xdut.xcore.xota1.xdsrc1.xmc.nsg13_lv_pmos[ids] + @n.xtb.xdut.xcore.xota1.xdsrc2.xmc.nsg13_lv_pmos[ids] + @n.xtb.xdut.xcore.xota2.xlsrc1.xmc.nsg13_lv_pmos[ids] + @n.xtb.xdut.xcore.xota2.xlsrc2.xmc.nsg13_lv_pmos[ids]
-  let out_of_n1 = @n.xtb.xdut.xcore.xota1.xdsnk.xcell.xmtc.nsg13_lv_nmos[ids] + @n.xtb.xdut.xcore.xota2.xlsnk.xcell.xmtc.nsg13_lv_nmos[ids]
-  let zl_na = (out_of_n1 - into_n1 - ipin)*1e9
+  * the follower's loop copy zl, the current that leaves its port into n1
+  let zl_na = (@n.xtb.xdut.xdocf.xcg.xzl.nsg13_lv_pmos[ids] - @n.xtb.xdut.xdocf.xcg.xczlcas.nsg13_lv_nmos[ids] - ipin)*1e9
   echo "zl_{$range}_na = $&zl_na"
 
-  * least vds - vdsat over the cascodes of every copy, sink and tail of the core
-  let least = 1e3
-  foreach dev xota1.xpd.xtail.xmtc xota1.xdsnk.xcell.xmtc xota1.xpi.xtail.xmtc xota1.xisnk.xcell.xmtc xota1.xpo.xtail1.xmtc xota1.xpo.xtail2.xmtc xota1.xkbp.xcell.xmtc xota1.xkbr.xcell.xmtc xota1.xkhp.xcell.xmtc xota1.xkap1.xcell.xmtc xota1.xkap2.xcell.xmtc xota2.xpl.xtail.xmtc xota2.xlsnk.xcell.xmtc xota2.xpo.xtail.xmtc xota2.xklp.xcell.xmtc xota2.xkhp.xcell.xmtc
-    let m = 1e3*(@n.xtb.xdut.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xtb.xdut.xcore.{$dev}.nsg13_lv_nmos[vdss])
-    let least = (m lt least)*m + (m ge least)*least
-  end
-  foreach dev xota1.xdsrc1.xmc xota1.xdsrc2.xmc xota1.xisrc1.xmc xota1.xisrc2.xmc xota1.xsbp.xmc xota1.xsbr.xmc xota1.xshp.xmc xota1.xsap1.xmc xota1.xsap2.xmc xota2.xlsrc1.xmc xota2.xlsrc2.xmc xota2.xslp1.xmc xota2.xslp2.xmc xota2.xshp1.xmc xota2.xshp2.xmc
-    let m = 1e3*(@n.xtb.xdut.xcore.{$dev}.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.{$dev}.nsg13_lv_pmos[vdss])
-    let least = (m lt least)*m + (m ge least)*least
-  end
-  echo "casc_{$range}_mv = $&least"
-
-  * No diode of the core has a cascode, so its vds against its copies' shows how well
-  * the replica lines pc and pco track it.
-  let worst = 0
-  let m = 1e3*abs(@n.xtb.xdut.xcore.xota1.xddb.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota1.xdsrc1.xmp.nsg13_lv_pmos[vds])
-  let worst = (m gt worst)*m + (m le worst)*worst
-  let m = 1e3*abs(@n.xtb.xdut.xcore.xota1.xdia.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota1.xisrc1.xmp.nsg13_lv_pmos[vds])
-  let worst = (m gt worst)*m + (m le worst)*worst
-  let m = 1e3*abs(@n.xtb.xdut.xcore.xota1.xdob.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota1.xsbp.xmp.nsg13_lv_pmos[vds])
-  let worst = (m gt worst)*m + (m le worst)*worst
-  let m = 1e3*abs(@n.xtb.xdut.xcore.xota2.xdlb.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota2.xlsrc1.xmp.nsg13_lv_pmos[vds])
-  let worst = (m gt worst)*m + (m le worst)*worst
-  let m = 1e3*abs(@n.xtb.xdut.xcore.xota2.xdoa.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota2.xslp1.xmp.nsg13_lv_pmos[vds])
-  let worst = (m gt worst)*m + (m le worst)*worst
-  let m = 1e3*abs(@n.xtb.xdut.xcore.xota2.xdob.xmp.nsg13_lv_pmos[vds] - @n.xtb.xdut.xcore.xota2.xshp1.xmp.nsg13_lv_pmos[vds])
-  let worst = (m gt worst)*m + (m le worst)*worst
-  echo "diode_vds_{$range}_mv = $&worst"
+  * cascode margins and diode tracking, from the devices of whichever core netlist runs
+  * core probes
 end
 .endc
 .end

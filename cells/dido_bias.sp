@@ -121,7 +121,7 @@ xpark_bot nbc_park_mid nbc_park vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044
 * group dumps on the replica drain, so that neither the drain's edge nor an overshoot reaches the
 * lines. The clamp is off whenever the follower is below its limit, at power-up too.
 xtc1 nb1_drain nbc tail1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
-xtu1 tail1 nb1_fast vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xtu1 tail1 nb1_fast vss vss sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
 xsf1 nb1_supply nb1_drain nb1_fast vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
 xsk1 nb1_fast iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
 xcc1 nb1_drain nb1_fast cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
@@ -129,7 +129,7 @@ xlim1 nb1_supply pgate vdd vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.23p ad=0.23p p
 xcl1 vss nb1_supply nb1_drain vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ off with its gate at vdd in both ranges
 xrf1 nb1_fast nb1 vss rhigh w=0.5u l=340u $ 1 MOhm, 2 us with the line
 xtc2 nb2_drain nbc tail2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ core tc
-xtu2 tail2 nb2_fast vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xtu2 tail2 nb2_fast vss vss sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
 xsf2 nb2_supply nb2_drain nb2_fast vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ about 0.3 V shift at 20 nA
 xsk2 nb2_fast iref vss vss sg13_lv_nmos w=0.6u l=40u ng=4 as=0.18p ad=0.18p ps=3.52u pd=3.52u $ 20 nA, works down to 0.07 V
 xcc2 nb2_drain nb2_fast cap_cmim w=8.2u l=8.2u $ 0.1 pF, more slows the 10 kHz range
@@ -149,17 +149,17 @@ xnbc_bot nbc_mid nbc vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.044p ad=0.044p
 * vds 20 to 44 mV below their diodes' at tt and ss_cold and within 6 mV at ff_hot. The offset
 * is kept, because a pc that tracks exactly leaves the loop copies' cascodes at -11 mV of margin
 * at ss_cold in the 100 kHz range.
-xpc_tu pc_tu nb2 vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ tu at an eighth
+xpc_tu pc_tu nb2 vss vss sg13_lv_nmos w=0.5u l=20u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ tu at an eighth, 20 um long because the core tu it follows now has 2 um fingers
 xpc_tc pc nbc pc_tu vss sg13_lv_nmos w=0.25u l=1u ng=1 as=0.073p ad=0.073p ps=1.08u pd=1.08u $ tc at an eighth
 xpc_diode pc_mid pc_mid vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ loop diode density less a narrow-width offset
 xpc_casc pc pc pc_mid vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ loop pcu density
 
 * pco runs at a quarter of a tail through four tu in series, which carry a quarter of a tail
 * at every corner, where a single narrow or long tu is off by up to a factor of two.
-xpco_tu1 pco_tu nb1 pco_tu1 vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
-xpco_tu2 pco_tu1 nb1 pco_tu2 vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
-xpco_tu3 pco_tu2 nb1 pco_tu3 vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
-xpco_tu4 pco_tu3 nb1 vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xpco_tu1 pco_tu nb1 pco_tu1 vss sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xpco_tu2 pco_tu1 nb1 pco_tu2 vss sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xpco_tu3 pco_tu2 nb1 pco_tu3 vss sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
+xpco_tu4 pco_tu3 nb1 vss vss sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ core tu
 xpco_tc pco nbc pco_tu vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ tc at a quarter
 xpco_diode pco_mid pco_mid vdd vdd sg13_lv_pmos w=1.2u l=1.5u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u $ output diode density plus a quarter against the narrow-width shift
 xpco_casc pco pco pco_mid vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u $ output pcu density plus a quarter against the narrow-width shift

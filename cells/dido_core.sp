@@ -13,15 +13,11 @@ xota2 vdd vss g2 n1 vcm nb2 nbc pc nc lp hp dido_ota2
 * carry the same total and Q stays at 1. The sinks on n1 couple n1 onto vcm through
 * msd, which raised Q by 1.3%, so C1 is 2.4% below its former 5 pF and C2 0.3% above
 * its former 3.86 pF. f0 and Q at tt then sit within 0.3% of their former values.
-xc1 n1 vss cap_cmim w=57.05u l=57.05u $ 4.88 pF
-xc2 n2 vss cap_cmim w=50.8u l=50.8u $ 3.87 pF
+* The drawn core's wiring adds about 110 fF on n1 and 105 fF on n2 and g2 together, which
+* the capacitors give up. That wiring does not follow the capacitor corner, so the extracted
+* core reads 1.7% lower than the schematic at ss_cold, and both capacitors are a further 1.75%
+* smaller to keep the worst mismatch sample of the 10 kHz range above 8 kHz there.
+xc1 n1 vss cap_cmim w=55.96u l=55.96u $ 4.70 pF
+xc2 n2 vss cap_cmim w=49.72u l=49.72u $ 3.71 pF
 
-* wire loads
-xw_n1 n1 vss cparasitic c=10f
-xw_n2 n2 vss cparasitic c=10f
-xw_lp lp vss cparasitic c=5f
-xw_bp bp vss cparasitic c=5f
-xw_br br vss cparasitic c=5f
-xw_hp hp vss cparasitic c=5f
-xw_ap ap vss cparasitic c=5f
 .ends dido_core

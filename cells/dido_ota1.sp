@@ -1,19 +1,19 @@
 * dido_ota1
 
 * pmos mirror branch
-.subckt dido_ota1_pbranch vdd g pc out w=1.5u l=1.5u wc=4u
-xmp x g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
+.subckt dido_ota1_pbranch vdd g pc out w=1.5u l=1.5u wc=4u ng=1
+xmp x g vdd vdd sg13_lv_pmos w={w} l={l} ng={ng} as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
 xmc out pc x vdd sg13_lv_pmos w={wc} l=1u ng=1 as={wc*0.29u} ad={wc*0.29u} ps={2*(wc+0.29u)} pd={2*(wc+0.29u)} $ cascode unit pcu, 4 um for half a tail
 .ends dido_ota1_pbranch
 
 * pmos diode without a cascode
-.subckt dido_ota1_pdiode vdd g w=18u l=2u
-xmp g g vdd vdd sg13_lv_pmos w={w} l={l} ng=1 as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
+.subckt dido_ota1_pdiode vdd g w=18u l=2u ng=1
+xmp g g vdd vdd sg13_lv_pmos w={w} l={l} ng={ng} as={w*0.29u} ad={w*0.29u} ps={2*(w+0.29u)} pd={2*(w+0.29u)} $ sized per instance
 .ends dido_ota1_pdiode
 
 * tail current
 .subckt dido_ota1_tail vss nb nbc out
-xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tail unit tu, 64 um2 for about 1.5% per tail
+xmtu t nb vss vss sg13_lv_nmos w=4u l=16u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ tail unit tu, 64 um2 for about 1.5% per tail, two fingers drawn apart
 xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ tail cascode tc
 .ends dido_ota1_tail
 
@@ -26,24 +26,24 @@ xmtc out nbc t vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.5
 * on n1 left one mismatch sample without an operating point at ss_cold.
 .subckt dido_ota1_sink vss nb nbc gate out
 xcell vss nb nbc d dido_ota1_tail
-xmsd out gate d vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail, so its vgs is the pair's
+xmsd out gate d vss sg13_lv_nmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u $ two pair devices at a whole tail in the pair's fingers, so its vgs is the pair's
 .ends dido_ota1_sink
 
 * input pair with its tail
 .subckt dido_ota1_pair vss inp inn nb nbc da db
 xtail vss nb nbc s dido_ota1_tail
-xma da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
-xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
+xma da inp s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
+xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
 .ends dido_ota1_pair
 
 * input pair at twice the tail, two tails and two devices a side
 .subckt dido_ota1_pair2 vss inp inn nb nbc da db
 xtail1 vss nb nbc s dido_ota1_tail
 xtail2 vss nb nbc s dido_ota1_tail
-xma1 da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
-xma2 da inp s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
-xmb1 db inn s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
-xmb2 db inn s vss sg13_lv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
+xma1 da inp s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
+xma2 da inp s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
+xmb1 db inn s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
+xmb2 db inn s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ as in the damping pair
 .ends dido_ota1_pair2
 
 .subckt dido_ota1 vdd vss n1 n2 vcm nb1 nb2 nbc pc pco bp br hp ap
@@ -81,16 +81,16 @@ xilead dib n2 cap_cmim w=21.8u l=21.8u $ 0.71 pF, feeds the rising diode into n2
 * Like the loop diodes, the output diodes carry no cascode, and their copies'
 * cascodes sit on pco, a replica of these diodes that arrives on the core's nc port.
 xpo vss n1 vcm nb1 nbc doa dob dido_ota1_pair2
-xdoa vdd doa dido_ota1_pdiode w=6u l=1.5u $ balances the pair drains
-xdob vdd dob dido_ota1_pdiode w=6u l=1.5u $ w/l 4 stays in weak inversion in both ranges
-xsbp vdd dob pco bp dido_ota1_pbranch w=6u l=1.5u $ matches diode
+xdoa vdd doa dido_ota1_pdiode w=6u l=1.5u ng=2 $ balances the pair drains
+xdob vdd dob dido_ota1_pdiode w=6u l=1.5u ng=2 $ w/l 4 stays in weak inversion in both ranges
+xsbp vdd dob pco bp dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
 xkbp vss nb1 nbc vcm bp dido_ota1_sink
-xsbr vdd dob pco br dido_ota1_pbranch w=6u l=1.5u $ matches diode
+xsbr vdd dob pco br dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
 xkbr vss nb1 nbc vcm br dido_ota1_sink
-xshp vdd dob pco hp dido_ota1_pbranch w=6u l=1.5u $ matches diode
+xshp vdd dob pco hp dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
 xkhp vss nb1 nbc vcm hp dido_ota1_sink
-xsap1 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u $ matches diode
-xsap2 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u $ matches diode
+xsap1 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
+xsap2 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
 xkap1 vss nb1 nbc vcm ap dido_ota1_sink
 xkap2 vss nb1 nbc vcm ap dido_ota1_sink
 .ends dido_ota1

@@ -1,8 +1,9 @@
 Blocks of the first cut
 =======================
 
-Every figure on this page comes from the schematic at the typical corner (tt, 1.2 V, 27 °C),
-run on 2026-12-25 with ``signoff sim signoff/biquad.toml BENCH --corner tt``. The block benches
+The block tables on this page come from the schematic at the typical corner (tt, 1.2 V, 27 °C),
+run on 2026-12-25 with ``signoff sim signoff/biquad.toml BENCH --corner tt`` before the core was
+drawn, so before its fingers and its smaller C1 and C2. They have not been run again since. The block benches
 (ota, core, docf, bias) drive one block with bench stand-ins for its neighbours. The whole-circuit
 figures come from the benches of the specification's rows.
 
@@ -137,11 +138,13 @@ Bench ``bias`` loads each output with copies of the devices that it drives in th
 Whole circuit
 -------------
 
-Bench ``five`` gives f0 = 96.95 kHz, Q = 1.009 (100 kHz range) and f0 = 9.748 kHz, Q = 1.013
-(10 kHz range), a range ratio of f0 of 9.95. Bench ``idd`` gives 5.77 uA and 0.87 uA, which the
-blocks above account for (5.63 uA and 0.85 uA, with the bias tree at 0.74 uA and 0.36 uA). Both
-f0 values sit inside the centring windows of the Architecture (Budgets), 95.1 to 100.2 kHz and
-9.70 to 9.92 kHz, the 10 kHz range close to its lower end.
+With the extracted core, bench ``five`` gives f0 = 98.49 kHz, Q = 1.011 (100 kHz range) and
+f0 = 9.900 kHz, Q = 1.015 (10 kHz range), a range ratio of f0 of 9.95, in the sign-off run
+(``signoff run signoff/biquad.toml``, 2026-12-25). Bench ``idd`` gives 5.77 uA and 0.87 uA, which
+the blocks above account for (5.63 uA and 0.85 uA, with the bias tree at 0.74 uA and 0.36 uA).
+Both f0 values sit inside the centring windows of the Architecture (Budgets), 95.1 to 100.2 kHz
+and 9.70 to 9.92 kHz, the 10 kHz range close to its upper end, which keeps the worst mismatch
+sample at ss_cold above 8 kHz (see the note on f0 centring).
 
 Departures from the plan
 ------------------------
@@ -155,11 +158,17 @@ Departures from the plan
 - Damping and output pairs sit on tail line nb1, and both integrating paths on nb2, so gm1 tunes
   Q at a fixed f0 (design review, R2). The tree gives nb1 a trim finger of its own in the
   100 kHz range.
-- C1 is 4.88 pF and C2 3.87 pF instead of 5 pF each. Two loop units' lead capacitors end on n2,
-  and the sinks' msd devices couple n1 onto vcm (see the note on output DC at zero input).
+- C1 is 4.70 pF and C2 3.71 pF instead of 5 pF each. Two loop units' lead capacitors end on n2,
+  the sinks' msd devices couple n1 onto vcm (see the note on output DC at zero input), and the
+  drawn wiring adds about 110 fF on each node, which does not follow the capacitor corner (see
+  the note on f0 centring).
+- The core is drawn (see the layout page). Its tail units have two 2 um fingers, its input pairs
+  two 5 um fingers, the sinks' msd devices four 5 um fingers and the output mirrors two fingers,
+  and the schematic states them, because the kit's NMOS model carries a strong narrow-width
+  effect in weak inversion (see the note on the fingers of the drawn core).
 - Every sink against a tail is a tail cell under a device (msd) at the pair's density, which holds
   the cell's drain where the tail's drain sits.
-- Tail units are 4 um by 16 um, four times the plan's area, which brought the spread of Q over
+- Tail units are 4 um by 16 um (two fingers), four times the plan's area, which brought the spread of Q over
   30 samples from about 6% to 3% (σ). The larger gate load slows the tails' settling after a
   range step to 8.8 us against the plan's 5 us, and the range-step row still holds (23.5 us at
   tt and at ss_cold, ``signoff run``).

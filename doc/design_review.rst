@@ -7,8 +7,9 @@ circuit was drawn up, and every fix is in the circuit. A second reading of the p
 cases (R1 and R2), which were run against the first cut.
 
 Present results come from the whole sign-off run (``signoff run signoff/biquad.toml``) of the
-circuit after the repairs L1 to L9 below, on the schematic, on 2026-12-25, unless the row names a
-block bench or a make target. Rows that are not met stand in the pending list of the sign-off
+circuit after the repairs L1 to L9 below, on the schematic before the core was drawn, on
+2026-12-25, unless the row names a block bench or a make target. The figures on the extracted
+core are in the last section and in the README. Rows that are not met stand in the pending list of the sign-off
 configuration.
 
 .. list-table::
@@ -152,7 +153,7 @@ sign-off run as above, given as tt, ss_cold and ff_hot where a row runs at all t
      - function
      - The output pairs' NMOS turn-around cascodes sat at 2 to 67 mV against a vdsat of about 110 mV, so the outputs carried DC at zero input (bp −1.48 nA at tt, −3.94 nA at ff, 1.08 V, 70 °C in the 100 kHz range).
      - No NMOS turn-around and no cascoded diode is left in the core. The output units copy their PMOS diode against a tail-matched sink, the copies' cascodes sit on the replica lines pc and pco, every sink holds its tail cell's drain at the pair's source, and the follower's sinks sit on a replica of the regulating amplifier (notes on output DC at zero input and on the follower's DC error).
-     - Project rows dc_lp, dc_bp, dc_hp, dc_br and dc_ap in each range (bench out_dc, ±1.5 nA and ±0.15 nA, 5% of the range's full scale), cascode_margin_100k and cascode_margin_10k (0 mV or more), follower_dc_100k and follower_dc_10k. All met. Largest output DC −0.70 nA (lp, ss_cold) in the 100 kHz range and −0.090 nA (lp, ss_cold) in the 10 kHz range. Least cascode margin 28 mV (ss_cold, 100 kHz range). At the crossing ff, 1.08 V, 70 °C ap reads −0.159 nA in the 10 kHz range (crossings table), which stands in the pending list.
+     - Project rows dc_lp, dc_bp, dc_hp, dc_br and dc_ap in each range (bench out_dc, ±1.5 nA and ±0.15 nA, 5% of the range's full scale), cascode_margin_100k and cascode_margin_10k (0 mV or more), follower_dc_100k and follower_dc_10k. All met. Largest output DC −0.70 nA (lp, ss_cold) in the 100 kHz range and −0.090 nA (lp, ss_cold) in the 10 kHz range. Least cascode margin 28 mV (ss_cold, 100 kHz range). At the crossing ff, 1.08 V, 70 °C ap read −0.159 nA in the 10 kHz range on the schematic. With the core drawn every output DC row is met at the four crossings (crossings table).
    * - L4
      - reliability
      - 300 nA for 290 us into the 10 kHz range drove the pin to 2.6 V at tt and 3.5 V at ss_cold, and lp took 250 to 300 us to come back within 2%.
@@ -167,7 +168,7 @@ sign-off run as above, given as tt, ss_cold and ff_hot where a row runs at all t
      - false result after drawing
      - The loop bench built its loop from the OTA cells and copies of C1 and C2, so a drawn core would still be judged on the schematic.
      - dido_core brings OTA2's input out on g2, tied to n2 in dido_biquad, and the loop bench breaks the loop between n2 and g2 on the core (note on the loop bench).
-     - loop_pm_100k and loop_pm_10k. Met: 52.8°, 53.8° and 51.5°, and 53.2°, 54.0° and 52.2°. They move to the extracted core with the drawn-core work.
+     - loop_pm_100k and loop_pm_10k. Met on the schematic: 52.8°, 53.8° and 51.5°, and 53.2°, 54.0° and 52.2°. Met on the extracted core (see the drawn core below): 53.1°, 54.0° and 51.8°, and 53.4°, 54.2° and 52.6°.
    * - L7
      - reproducibility
      - tools/plot_five.py needed matplotlib, which nothing installed.
@@ -191,9 +192,37 @@ only.
 
 The crossings (ss at 1.08 V and 0 °C, ff at 1.08 V and 70 °C, ss with bcs passives, ff with wcs
 passives) are run by ``make crossings`` outside CI, which writes the table in the crossings page.
-Every block bench runs and meets its rows there. Of the whole circuit's rows, only dc_ap_10k misses,
-at ff with 1.08 V and 70 °C.
+Every block bench runs and meets its rows there. Of the whole circuit's rows, only dc_ap_10k
+missed on the schematic, at ff with 1.08 V and 70 °C. With the core drawn, every row is met at
+every crossing.
 
 Two planted faults are caught by the sign-off run. ota1_half_copy draws one copy of OTA1's
 integrating unit at half width and fails f0_100k. follower_no_lead takes the lead network (capacitor, diode and its sink) out of
 the follower's regulating amplifier and fails cf_loop_pm.
+
+The drawn core
+--------------
+
+The core is drawn by the layout script (see the layout page), passes the kit's DRC and LVS in its
+own configuration (``signoff run signoff/dido_core.toml``: SIGNOFF PASS on 2026-12-25, with
+core_f0_100k met at the three corners), and its extracted netlist runs in every deck of the whole
+circuit. The whole sign-off run on the extracted core (``signoff run signoff/biquad.toml``,
+2026-12-25) meets every locked row except model_f0, which is not built, and tf_gain_mismatch
+(2.42 dB at sample 2, 10 of 30 above 1.5 dB), which stays in the pending list. The stretch row
+ap_phase_f0 reads −190.7° at ff_hot, 0.7° past its window (−190.1° on the schematic).
+
+L6 holds as planned. The loop bench breaks the loop between n2 and g2 on the extracted core, and
+loop_pm_100k and loop_pm_10k read 53.1°, 54.0° and 51.8°, and 53.4°, 54.2° and 52.6° at tt,
+ss_cold and ff_hot, within 0.2° of the same benches on the core's schematic.
+
+Drawing the core brought three changes to the circuit. The fingers that the layout needs for its
+common centroids are now stated in the schematic, with the bias tree's replicas to match, because
+the kit's NMOS model carries a strong narrow-width effect (note on the fingers of the drawn core).
+The pc replica's tail unit is 20 um long instead of 16 um, so that pc stays where it was. C1 and
+C2 are 4.70 pF and 3.71 pF, which absorb the wiring of the drawn core and keep the worst samples
+of both ranges inside the f0 window (note on f0 centring).
+
+The layout fault no_substrate_ties draws the core without its ptap strips. The project's own
+LU.b measurement fails on it, and the run catches it together with the two circuit faults. The
+OTA1 fault now draws the core again from the patched schematic, so that it acts on the extracted
+netlist.

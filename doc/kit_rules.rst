@@ -5,15 +5,17 @@ Two rules of the SG13G2 kit are measured on the drawn core by a script of the pr
 addition to the kit's DRC deck. They are latch-up rule LU.b and the spacing beside wide metal.
 ``tools/kit_rules.py`` reads a GDS file with the ``klayout`` Python module, takes the flat contents
 of its top cell and prints one line for each rule with its number of violations and the bounding
-boxes of the first three, in um. The last line is ``kit rules PASS`` or ``kit rules FAIL``.
+boxes of the first three, in um. The last line is ``kit rules PASS``, or ``kit rules FAIL:``
+followed by the rules that failed.
 
 .. code-block:: none
 
    python tools/kit_rules.py build/gds/dido_core.gds [--top CELL]
 
 ``make kit-rules`` runs it on ``build/gds/dido_core.gds`` with ``$(LAYOUT_PYTHON)``, which
-defaults to ``$PYTHON_EXE``. The target is not part of ``make test`` yet because the core has not
-been drawn, so no result on the core is given here.
+defaults to ``$PYTHON_EXE``, and ``make test`` runs it before the sign-off. On the drawn core of
+2026-12-25 every rule has zero violations. The planted fault no_substrate_ties, the core drawn
+without its ptap strips, fails LU.b.
 
 .. list-table:: Exit status
    :header-rows: 1

@@ -79,3 +79,9 @@ def test_an_exit_without_a_missed_row_fails(project, monkeypatch):
                                                                        rows if bench == "out_dc" else {},
                                                                        every_figure(bench)))
     assert crossings.main([str(project / "crossings.rst")]) == 1
+
+
+def test_figures_of_a_command_bench_are_read(tmp_path):
+    (tmp_path / "command.log").write_text("lp_hi_na = 0.25\nnot a figure\n")
+    (tmp_path / "run.log").write_text("f0_hi_khz = 98.5\n")
+    assert crossings.read_figures(str(tmp_path)) == {"lp_hi_na": [0.25], "f0_hi_khz": [98.5]}

@@ -79,7 +79,7 @@ def assert_pass(result, counts):
 
 def assert_fail(result, counts, name, violations=1):
     assert result.returncode == 1, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1] == "kit rules FAIL"
+    assert result.stdout.splitlines()[-1] == f"kit rules FAIL: {name}"
     assert counts[name] == violations
     assert sum(counts.values()) == violations
 

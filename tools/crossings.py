@@ -69,9 +69,9 @@ def row_figures():
 
 
 def read_figures(folder):
-    """Every 'name = number' line that the deck and its post script printed, by name."""
+    """Every 'name = number' line that the deck, its post script or a command bench printed, by name."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, name)
         if not os.path.isfile(path):
             continue
@@ -174,7 +174,8 @@ def main(argv):
         "=========",
         "",
         "Each block's shortest bench and the whole circuit's five-output and output DC benches are run",
-        "once at the crossings below, on the schematic, outside continuous integration. A crossing pairs a process",
+        "once at the crossings below, outside continuous integration. The core is the extracted",
+        "layout wherever a deck holds it, and the follower and bias tree are schematics. A crossing pairs a process",
         "corner of the MOS devices with a supply, temperature or passive corner that no sign-off corner",
         "pairs it with, and ss_cold is the slow and cold sign-off corner itself. Rows without a corner",
         "list are judged at each crossing by the sign-off command,",

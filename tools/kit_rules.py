@@ -144,12 +144,15 @@ def main():
         print(f"kit_rules: {error}", file=sys.stderr)
         return 2
 
-    violations = report(layout, "LU.b", *latchup(layout, top))
+    failed = []
+    if report(layout, "LU.b", *latchup(layout, top)):
+        failed.append("LU.b")
     for name, layer, width, run, space in WIDE_RULES:
-        violations += report(layout, name, wide_space(layout, top, layer, width, run, space))
+        if report(layout, name, wide_space(layout, top, layer, width, run, space)):
+            failed.append(name)
 
-    print("kit rules PASS" if violations == 0 else "kit rules FAIL")
-    return 0 if violations == 0 else 1
+    print("kit rules FAIL: " + ", ".join(failed) if failed else "kit rules PASS")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,175 @@
+"""Runs the output DC deck with probes on the core's own devices.
+
+usage: out_dc.py DECK   (a command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
+
+The extracted core renumbers its devices, so the cascodes and diodes are found by their nets
+in whichever netlist runs: a cascode has its gate on nbc, pc or nc, a diode has its gate on
+its drain, and its copies share that gate.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CASCODE_GATES = ("nbc", "pc", "nc")
+SUPPLIES = ("vdd", "vss")
+CORE = "xtb.xdut.xcore"
+MARKER = "* core probes"
+FIGURES = ("pin", "lp", "bp", "hp", "br", "ap", "zl", "casc", "diode_vds")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+
+
+def read_subcircuits(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = cells[words[1]] = {"ports": [w for w in words[2:] if "=" not in w], "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            current["lines"].append([w for w in words if "=" not in w])
+    return cells
+
+
+def flatten(cells, name, path, nets, devices):
+    for words in cells[name]["lines"]:
+        model, nodes = words[-1], words[1:-1]
+        inner = f"{path}.{words[0]}"
+        local = [nets.get(n, f"{path}:{n}") for n in nodes]
+        if model in cells:
+            flatten(cells, model, inner, dict(zip(cells[model]["ports"], local)), devices)
+        elif model in MOS and len(local) == 4:
+            devices.append({"probe": f"@n.{inner}.n{model}", "model": model,
+                            "d": local[0], "g": local[1], "s": local[2]})
+    return devices
+
+
+def core_devices(netlist, top="dido_core"):
+    cells = read_subcircuits(netlist)
+    if top not in cells:
+        raise BenchError(f"the netlist has no subcircuit {top}")
+    devices = flatten(cells, top, CORE, {p: p for p in cells[top]["ports"]}, [])
+    if not devices:
+        raise BenchError(f"{top} has no transistor")
+    return devices
+
+
+def probes(devices):
+    """Control lines that print casc_RANGE_mv and diode_vds_RANGE_mv at the operating point."""
+    cascodes = [d for d in devices if d["g"] in CASCODE_GATES]
+    diodes = [d for d in devices if d["model"] == MOS[1] and d["g"] == d["d"] and d["g"] not in SUPPLIES]
+    pairs = [(diode, copy) for diode in diodes for copy in devices
+             if copy["model"] == MOS[1] and copy["g"] == diode["g"] and copy["d"] != copy["g"]]
+    if not cascodes or not pairs:
+        raise BenchError("no cascode or no diode with copies found in the core")
+
+    # drain and source may come out of extraction either way round
+    lines = ["let least = 1e3"]
+    for device in cascodes:
+        p = device["probe"]
+        lines.append(f"let m = 1e3*(abs({p}[vds]) - abs({p}[vdss]))")
+        lines.append("let least = (m lt least)*m + (m ge least)*least")
+    lines.append('echo "casc_{$range}_mv = $&least"')
+    lines.append("let worst = 0")
+    for diode, copy in pairs:
+        lines.append(f"let m = 1e3*abs(abs({diode['probe']}[vds]) - abs({copy['probe']}[vds]))")
+        lines.append("let worst = (m gt worst)*m + (m le worst)*worst")
+    lines.append('echo "diode_vds_{$range}_mv = $&worst"')
+    return ["  " + line for line in lines]
+
+
+def top_level():
+    """The top level's own subcircuit, without the includes of the cells that signoff supplies."""
+    text = read_text(os.path.join(ROOT, "cells", "dido_biquad.sp"))
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def build_deck(deck_text, header, netlist_path, devices):
+    if MARKER not in deck_text:
+        raise BenchError(f"the deck has no line '{MARKER}'")
+    out = []
+    for line in deck_text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(".include") and "dido_biquad.sp" in lowered:
+            out += [f".include {header}", f".include {netlist_path}", top_level()]
+        elif lowered.startswith(".include"):
+            name = line.split(None, 1)[1].strip()
+            out.append(f".include {os.path.join(ROOT, 'benches', name)}")
+        elif line.strip() == MARKER:
+            out += probes(devices)
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def read_figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    wanted = [f"{name}_{r}_{'mv' if name in ('casc', 'diode_vds') else 'na'}"
+              for r in ("hi", "lo") for name in FIGURES]
+    missing = [w for w in wanted if w not in found or not math.isfinite(found[w])]
+    if missing:
+        raise BenchError("no figure " + ", ".join(missing))
+    return {w: found[w] for w in wanted}
+
+
+def main(argv):
+    if len(argv) != 1:
+        print(__doc__.splitlines()[2], file=sys.stderr)
+        return 2
+    try:
+        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+    except KeyError as error:
+        print(f"out_dc: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        deck = build_deck(read_text(argv[0]), header, netlist_path, core_devices(read_text(netlist_path)))
+        path = os.path.join(folder, "out_dc.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+        with open(os.path.join(folder, "out_dc.log"), "w") as handle:
+            handle.write(run.stdout + run.stderr)
+        if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
+            raise BenchError(f"ngspice failed (exit {run.returncode}), see out_dc.log")
+        figures = read_figures(run.stdout)
+    except BenchError as error:
+        print(f"out_dc: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

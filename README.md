@@ -41,63 +41,73 @@ so f0 = gm2 / (2π sqrt(C1 C2)) is set by gm2 alone and the bandwidth gm1/C1 by 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with the kit's models, junction
-areas and estimated wire loads, from the sign-off run `signoff run signoff/biquad.toml` of
-2026-12-25, which CI repeats. Rows with 30 samples give the worst sample. The first table holds
-the specification's rows, the second the project's own rows on the repairs of the design review
-(L1 to L9).
+The core (both OTAs, C1, C2 and the lead capacitors) is drawn, extracted and simulated in every
+row. Every figure below is from the sign-off run `signoff run signoff/biquad.toml` of 2026-12-25,
+which CI repeats, with the extracted core and the follower and bias tree as schematics, using
+the kit's models and junction areas. Rows with 30 samples give the range over the samples. The
+schematic column repeats the f0, Q and loop rows with the core's schematic, which carries no wire
+loads once drawn (`signoff sim signoff/biquad.toml BENCH --schematic`, benches ac_hi, ac_lo,
+loop and five, same day). The first table holds the specification's rows, the second the
+project's own rows on the repairs of the design review (L1 to L9).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| f0, 100 kHz range (nominal) | | 96.95 kHz | 86.72 kHz | 111.3 kHz | five, f0_mean |
-| f0_100k, worst of 30 | 80 to 120 kHz | 92.08 | 81.99 | 114.5 | ac_hi |
-| f0_10k, worst of 30 | 8 to 12 kHz | 9.09 | 8.11 | 11.06 | ac_lo |
-| q_100k, worst of 30 | 0.85 to 1.15 | 0.957 | 0.932 | 1.095 | ac_hi |
-| q_10k, worst of 30 | 0.85 to 1.15 | 0.948 | 0.926 | 1.102 | ac_lo |
-| lp_gain_1k | ±0.5 dB | 0.01 dB | −0.09 dB | 0.07 dB | ac_hi |
-| thd_30na | 3% or less | 0.77% | 0.91% | 0.63% | thd |
-| noise_bp, 1 kHz to 1 MHz | 1 nA rms or less | 0.77 nA | | | noise |
-| idd_100k | 6 uA or less | 5.77 uA | | | idd |
-| idd_10k (stretch) | 1.5 uA or less | 0.87 uA | | | idd |
-| settle_range | 50 us or less | 23.5 us | 23.5 us | | settle |
-| ap_phase_f0 (stretch) | −190° to −170° | −188.7° | −188.1° | −189.8° | ac_hi |
-| tf_gain | 1.5 dB or less | 0.82 dB | 0.56 dB | 1.17 dB | five |
-| tf_phase | 20° or less | 12.8° | 11.7° | 14.6° | five |
-| tone_five | 1.5 dB or less | 0.75 dB | | | tone |
-| loop_pm_100k, loop_pm_10k | 45° or more | 52.8°, 53.2° | 53.8°, 54.0° | 51.5°, 52.2° | loop |
-| cf_loop_pm, worst of 1 pF and 10 pF, both ranges | 45° or more | 57.5° | 58.9° | 58.0° | cf_loop |
-| model_f0 | 3% or less | not built | | | model |
+| Row | Limit | tt | ss_cold | ff_hot | Schematic tt, ss_cold, ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| f0, 100 kHz range (nominal) | | 98.49 kHz | 88.22 kHz | 112.9 kHz | 100.6, 89.95, 115.6 | five |
+| f0, 10 kHz range (nominal) | | 9.900 kHz | 8.899 kHz | 10.90 kHz | 10.10, 9.059, 11.15 | five |
+| f0_100k, 30 samples | 80 to 120 kHz | 93.6 to 104.2 | 83.2 to 93.8 | 108.2 to 118.4 | 95.5 to 104.0, 85.0 to 93.3, 110.6 to 118.9 | ac_hi |
+| f0_10k, 30 samples | 8 to 12 kHz | 9.25 to 10.56 | 8.26 to 9.55 | 10.28 to 11.48 | 9.41 to 10.47, 8.40 to 9.42, 10.49 to 11.47 | ac_lo |
+| q_100k, 30 samples | 0.85 to 1.15 | 0.951 to 1.074 | 0.927 to 1.054 | 0.987 to 1.104 | 0.948 to 1.051, 0.923 to 1.029, 0.984 to 1.083 | ac_hi |
+| q_10k, 30 samples | 0.85 to 1.15 | 0.941 to 1.094 | 0.918 to 1.077 | 0.972 to 1.111 | 0.937 to 1.059, 0.916 to 1.040, 0.967 to 1.085 | ac_lo |
+| lp_gain_1k | ±0.5 dB | 0.01 dB | −0.09 dB | 0.08 dB | | ac_hi |
+| thd_30na | 3% or less | 0.80% | 0.93% | 0.64% | | thd |
+| noise_bp, 1 kHz to 1 MHz | 1 nA rms or less | 0.77 nA | | | | noise |
+| idd_100k | 6 uA or less | 5.77 uA | | | | idd |
+| idd_10k (stretch) | 1.5 uA or less | 0.87 uA | | | | idd |
+| settle_range | 50 us or less | 23.5 us | 23.4 us | | | settle |
+| ap_phase_f0 (stretch) | −190° to −170° | −189.6° | −188.9° | −190.7°, missed | −189.0°, −188.3°, −190.1° | ac_hi |
+| tf_gain | 1.5 dB or less | 0.97 dB | 0.70 dB | 1.27 dB | 0.82, 0.55, 1.11 | five |
+| tf_phase | 20° or less | 13.6° | 12.4° | 15.5° | 13.2, 12.0, 15.1 | five |
+| tone_five | 1.5 dB or less | 0.89 dB | | | | tone |
+| loop_pm_100k, loop_pm_10k | 45° or more | 53.1°, 53.4° | 54.0°, 54.2° | 51.8°, 52.6° | 53.2 and 53.6, 54.1 and 54.4, 51.9 and 52.7 | loop |
+| cf_loop_pm, worst of 1 pF and 10 pF, both ranges | 45° or more | 57.5° | 58.9° | 58.0° | | cf_loop |
+| core_f0_100k, the core alone (dido_core configuration) | 80 to 120 kHz | met at all three corners | | | | core |
+| model_f0 | 3% or less | not built | | | | model |
 
 | Project row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| settle_range_10p, 10 pF photodiode (L1) | 50 us or less | 31.7 us | 36.5 us | | settle_10p |
+| settle_range_10p, 10 pF photodiode (L1) | 50 us or less | 31.9 us | 36.4 us | | settle_10p |
 | input_range_100k, input_range_10k (L2) | 60 nA, 6 nA or more | 101.5, 9.66 nA | 88.2, 8.13 nA | 123.5, 8.21 nA | input_range |
-| largest output DC at zero input, 100 kHz range (L3) | ±1.5 nA | 0.41 nA | −0.70 nA | 0.38 nA | out_dc |
-| largest output DC at zero input, 10 kHz range (L3) | ±0.15 nA | −0.075 nA | −0.090 nA | −0.056 nA | out_dc |
-| cascode_margin_100k, cascode_margin_10k (L3) | 0 mV or more | 149, 239 mV | 28, 103 mV | 132, 212 mV | out_dc |
-| follower_dc_100k, follower_dc_10k (L3) | ±0.75 nA, ±0.075 nA | 0.20, 0.006 nA | −0.021, −0.015 nA | 0.57, 0.028 nA | out_dc |
+| largest output DC at zero input, 100 kHz range (L3) | ±1.5 nA | 0.43 nA | 0.54 nA | 0.44 nA | out_dc |
+| largest output DC at zero input, 10 kHz range (L3) | ±0.15 nA | 0.036 nA | −0.043 nA | 0.070 nA | out_dc |
+| cascode_margin_100k, cascode_margin_10k (L3) | 0 mV or more | 125, 211 mV | 20, 87 mV | 104, 195 mV | out_dc |
+| follower_dc_100k, follower_dc_10k (L3) | ±0.75 nA, ±0.075 nA | 0.20, 0.005 nA | −0.020, −0.014 nA | 0.52, −0.039 nA | out_dc |
 | overload_pin_100k, overload_pin_10k, vdd less pin (L4) | 0 mV or more | 794, 840 mV | 619, 656 mV | 972, 1040 mV | overload |
-| overload_recovery_100k, overload_recovery_10k (L4) | 1.5 or less | 1.22, 1.23 | 1.24, 1.24 | 1.17, 1.18 | overload |
-| step_peak_up, step_peak_down (L8) | 60 nA or less | 24.1, 37.3 nA | | | step |
-| tf_gain_mismatch, worst of 30 (L9) | 1.5 dB or less | 2.67 dB, not met | | | five |
+| overload_recovery_100k, overload_recovery_10k (L4) | 1.5 or less | 1.22, 1.22 | 1.25, 1.24 | 1.17, 1.19 | overload |
+| step_peak_up, step_peak_down (L8) | 60 nA or less | 23.6, 38.2 nA | | | step |
+| tf_gain_mismatch, 30 samples (L9) | 1.5 dB or less | 0.73 to 2.42 dB, not met | | | five |
+
+The drawn core passes the kit's DRC and LVS and its own configuration (`signoff run
+signoff/dido_core.toml`: SIGNOFF PASS). LU.b and the wide-metal spacing rules are measured on its
+GDS by the project's own script (`make kit-rules`, no violation), and three planted faults are
+caught by the sign-off run: an OTA1 integrating copy at half width (fails f0_100k, with the core
+drawn again from the patched schematic), the follower without its lead (fails cf_loop_pm) and
+the core drawn without its substrate ties (fails LU.b in the own script). The layout, its
+matching and its checks are described in doc/layout.rst.
 
 f0 against the mean photocurrent (L5) is printed by bench f0_mean, which `make f0-mean` runs
 outside CI: −0.078 %/nA at a 30 nA mean in the 100 kHz range and −1.06 %/nA at a 3 nA mean in the
-10 kHz range at tt (note on f0 against the mean photocurrent). `make crossings` runs each block's
-shortest bench and the whole circuit's five and output DC benches at the crossings of the
-specification's ranges, outside CI, and writes doc/crossings.rst. There every row is met except
-dc_ap_10k at ff with 1.08 V and 70 °C (−0.159 nA against ±0.15 nA), which stands in
-signoff/pending. Two planted faults (an OTA1
-integrating copy at half width, the follower without its lead) are caught by the sign-off run.
+10 kHz range at tt, on the schematic before the core was drawn (note on f0 against the mean
+photocurrent). `make crossings` runs each block's shortest bench and the whole circuit's five and
+output DC benches at the crossings of the specification's ranges, outside CI, and writes
+doc/crossings.rst.
 
-Not yet built: the drawn and extracted core (the f0 and Q rows must then hold on the extracted
-layout), the real-number model and the planted fault of the drawn core. They stand in
-signoff/pending with every row that is not met, tf_gain_mismatch among them.
+Not yet built: the real-number model. It stands in signoff/pending with every row that is not
+met, tf_gain_mismatch among them.
 
 ![Five responses at the typical corner](doc/five_responses.png)
 
 The plot is made by tools/plot_five.py from the run `signoff sim signoff/biquad.toml five
---corner tt` (schematic).
+--corner tt --samples 0` (extracted core).
 
 ## Ports and outputs
 
@@ -121,8 +131,9 @@ The plot is made by tools/plot_five.py from the run `signoff sim signoff/biquad.
 
 The project needs `signoff`, the sign-off command installed on the design machine. It runs every
 bench of signoff/biquad.toml at the corners of the locked limits, with fixed-seed mismatch where a
-row asks for it, compares signoff/biquad.limits.toml with the lock, and judges each figure. Only
-SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
+row asks for it, compares the limits files with the lock, and judges each figure. On
+signoff/dido_core.toml it also runs the kit's DRC and LVS on the drawn core and extracts the
+netlist that both configurations simulate. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, which the test command prints.
 
 ## Running
@@ -130,13 +141,18 @@ stands in signoff/pending, which the test command prints.
 Two commands do all the set-up on a fresh machine and run the work:
 
     make main     # the five responses of the whole circuit at the typical corner
-    make test     # the tests of tools/, then signoff run, then the pending list
+    make test     # the core's GDS, the tests of tools/, the kit rules on the GDS, signoff run
+                  # on both configurations, then the pending list
 
 Three targets run outside CI:
 
     make plots      # remakes every committed plot, with its own requirements
     make f0-mean    # f0 against the mean photocurrent at tt, ss_cold and ff_hot
     make crossings  # the block benches at the crossings, written to doc/crossings.rst
+
+`make gds` draws the core into build/gds/dido_core.gds and `make kit-rules` measures LU.b and
+the wide-metal spacing on it. The layout script and the own rule script need Python with the
+`klayout` module, taken from `$PYTHON_EXE` where it is set (`LAYOUT_PYTHON` overrides it).
 
 `make bench BENCH=ac_lo CORNER=ss_cold` runs one bench at one corner. Runs are written under
 build/. CI runs .ci/run, which installs the packages and calls `make test`.
@@ -146,8 +162,9 @@ build/. CI runs .ci/run, which installs the packages and calls `make test`.
 | Path | Contents |
 |---|---|
 | cells/ | hand-written SPICE, one block a file: dido_ota1, dido_ota2, dido_core, dido_docf, dido_bias and the top level dido_biquad |
+| layout/ | dido_core.py, the KLayout script that draws the core from the kit's PCells and its schematic |
 | benches/ | ngspice decks of the rows (ac_hi, ac_lo, thd, noise, idd, settle, five, tone, loop, cf_loop), of the project rows (settle_10p, input_range, overload, out_dc, step, f0_mean), block benches (ota, core, docf, bias) and the shared fixture |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tools/ | measure.py (figures that ngspice alone cannot give), plot_five.py and crossings.py with its corners |
-| tests/ | tests of the measurements and of crossings.py, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, block figures and notes on each design failure |
+| signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the copies of the locked limits and the pending list |
+| tools/ | measure.py (figures that ngspice alone cannot give), out_dc.py (the output DC bench with probes on whichever core runs), kit_rules.py (LU.b and wide-metal spacing on a GDS), plot_five.py, plot_layout.py and crossings.py with its corners |
+| tests/ | tests of the tools, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, block figures, the layout, the kit rules script, the crossings and notes on each design failure |
