@@ -1,7 +1,6 @@
 """Draws dido_core from the kit's PCells: python layout/dido_core.py build/gds/dido_core.gds"""
 
 import os
-import re
 import statistics
 import sys
 
@@ -14,6 +13,8 @@ sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "pyt
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.append(os.path.join(ROOT, "tools"))
+from netlist import flatten, read_subcircuits  # noqa: E402
 TOP = "dido_core"
 PORTS = "vdd vss n1 n2 g2 vcm nb1 nb2 nbc pc nc lp bp br hp ap".split()
 
@@ -34,59 +35,15 @@ PMOS_GAP = 1.0
 
 # schematic
 
-def spice_value(text, params):
-    text = text.strip("{}")
-    if text in params:
-        return params[text]
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text)
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
-def read_subcircuits(path, cells):
-    folder = os.path.dirname(path)
-    with open(path) as handle:
-        lines = [line.split("$")[0].strip() for line in handle]
-    current = None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".include":
-            read_subcircuits(os.path.join(folder, words[1]), cells)
-        elif words[0] == ".subckt":
-            ports = [w for w in words[2:] if "=" not in w]
-            defaults = dict(w.split("=") for w in words[2:] if "=" in w)
-            current = cells[words[1]] = {"ports": ports, "defaults": defaults, "lines": []}
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(words)
-    return cells
-
-
-def flatten(cells, name, prefix, nets, params, devices):
-    for words in cells[name]["lines"]:
-        nodes = [w for w in words[1:] if "=" not in w]
-        given = dict(w.split("=") for w in words[1:] if "=" in w)
-        model, nodes = nodes[-1], nodes[:-1]
-        path = prefix + words[0]
-        local = [nets.get(n, n if n in PORTS else prefix + n) for n in nodes]
-        values = {k: spice_value(v, params) for k, v in given.items() if k in ("w", "l", "wc", "ng")}
-        if model in cells:
-            inner = cells[model]
-            scope = {k: spice_value(v, {}) for k, v in inner["defaults"].items()}
-            scope.update(values)
-            flatten(cells, model, path + ".", dict(zip(inner["ports"], local)), scope, devices)
-        else:
-            devices[path] = {"model": model, "nodes": local, "w": values["w"], "l": values["l"],
-                             "ng": int(values.get("ng", 1))}
-
-
 def schematic():
-    cells = read_subcircuits(os.path.join(ROOT, "cells", "dido_core.sp"), {})
+    """Devices of the core's schematic by path, with their nets and sizes in metres."""
+    path = os.path.join(ROOT, "cells", TOP + ".sp")
+    with open(path) as handle:
+        cells = read_subcircuits(handle.read(), os.path.dirname(path))
     devices = {}
-    flatten(cells, TOP, "", {p: p for p in PORTS}, {}, devices)
+    for device in flatten(cells, TOP):
+        devices[device["path"]] = {"model": device["model"], "nodes": device["nodes"],
+                                   "w": device["w"], "l": device["l"], "ng": int(device.get("ng", 1))}
     return devices
 
 

@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import out_dc  # noqa: E402
 
 HIERARCHICAL = """
-.subckt unit vdd g pc out
+.subckt unit vdd g pc out ng=1
 xmp x g vdd vdd sg13_lv_pmos w=2u l=1u ng={ng}
 xmc out pc x vdd sg13_lv_pmos w=1u l=1u
 .ends unit

@@ -13,6 +13,8 @@ import re
 import subprocess
 import sys
 
+from netlist import NetlistError, flatten, read_subcircuits
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CASCODE_GATES = ("nbc", "pc", "nc")
 SUPPLIES = ("vdd", "vss")
@@ -34,46 +36,16 @@ def read_text(path):
         raise BenchError(f"cannot read {path}: {error.strerror}")
 
 
-def read_subcircuits(text):
-    lines = []
-    for line in text.splitlines():
-        line = line.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    cells, current = {}, None
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            current = cells[words[1]] = {"ports": [w for w in words[2:] if "=" not in w], "lines": []}
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            current["lines"].append([w for w in words if "=" not in w])
-    return cells
-
-
-def flatten(cells, name, path, nets, devices):
-    for words in cells[name]["lines"]:
-        model, nodes = words[-1], words[1:-1]
-        inner = f"{path}.{words[0]}"
-        local = [nets.get(n, f"{path}:{n}") for n in nodes]
-        if model in cells:
-            flatten(cells, model, inner, dict(zip(cells[model]["ports"], local)), devices)
-        elif model in MOS and len(local) == 4:
-            devices.append({"probe": f"@n.{inner}.n{model}", "model": model,
-                            "d": local[0], "g": local[1], "s": local[2]})
-    return devices
-
-
-def core_devices(netlist, top="dido_core"):
-    cells = read_subcircuits(netlist)
-    if top not in cells:
-        raise BenchError(f"the netlist has no subcircuit {top}")
-    devices = flatten(cells, top, CORE, {p: p for p in cells[top]["ports"]}, [])
+def core_devices(text, top="dido_core"):
+    try:
+        devices = [d for d in flatten(read_subcircuits(text), top, CORE) if d["model"] in MOS]
+    except NetlistError as error:
+        raise BenchError(str(error))
     if not devices:
         raise BenchError(f"{top} has no transistor")
+    for device in devices:
+        device["probe"] = f"@n.{device['path']}.n{device['model']}"
+        device["d"], device["g"], device["s"] = device["nodes"][:3]
     return devices
 
 
