@@ -32,8 +32,8 @@ xmsd out gate d vss sg13_lv_nmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40
 * input pair with its tail
 .subckt dido_ota1_pair vss inp inn nb nbc da db
 xtail vss nb nbc s dido_ota1_tail
-xma da inp s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
-xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
+xma da inp s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion, two fingers for ABBA
+xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion, two fingers for ABBA
 .ends dido_ota1_pair
 
 * input pair at twice the tail, two tails and two devices a side
@@ -83,14 +83,14 @@ xilead dib n2 cap_cmim w=21.8u l=21.8u $ 0.71 pF, feeds the rising diode into n2
 xpo vss n1 vcm nb1 nbc doa dob dido_ota1_pair2
 xdoa vdd doa dido_ota1_pdiode w=6u l=1.5u ng=2 $ balances the pair drains
 xdob vdd dob dido_ota1_pdiode w=6u l=1.5u ng=2 $ w/l 4 stays in weak inversion in both ranges
-xsbp vdd dob pco bp dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
+xsbp vdd dob pco bp dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode, fingers drawn about the diode's centre
 xkbp vss nb1 nbc vcm bp dido_ota1_sink
-xsbr vdd dob pco br dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
+xsbr vdd dob pco br dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode, fingers drawn about the diode's centre
 xkbr vss nb1 nbc vcm br dido_ota1_sink
-xshp vdd dob pco hp dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
+xshp vdd dob pco hp dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode, fingers drawn about the diode's centre
 xkhp vss nb1 nbc vcm hp dido_ota1_sink
-xsap1 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
-xsap2 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode
+xsap1 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode, fingers drawn about the diode's centre
+xsap2 vdd dob pco ap dido_ota1_pbranch w=6u l=1.5u ng=2 $ matches diode, fingers drawn about the diode's centre
 xkap1 vss nb1 nbc vcm ap dido_ota1_sink
 xkap2 vss nb1 nbc vcm ap dido_ota1_sink
 .ends dido_ota1

@@ -29,8 +29,8 @@ xmsd out vcm d vss sg13_lv_nmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.
 * input pair with its tail
 .subckt dido_ota2_pair vss inp inn nb nbc da db
 xtail vss nb nbc s dido_ota2_tail
-xma da inp s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
-xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion
+xma da inp s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion, two fingers for ABBA
+xmb db inn s vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ w/l 10, weak inversion, two fingers for ABBA
 .ends dido_ota2_pair
 
 .subckt dido_ota2 vdd vss n2 n1 vcm nb2 nbc pc pco lp hp
@@ -52,10 +52,10 @@ xllead n2 dlb cap_cmim w=15.3u l=15.3u $ 0.35 pF, cancels the diode lag at f0
 xpo vss n2 vcm nb2 nbc doa dob dido_ota2_pair
 xdoa vdd doa dido_ota2_pdiode w=3u l=1.5u ng=2 $ 4.5 um2, the density of the ota1 output diode
 xdob vdd dob dido_ota2_pdiode w=3u l=1.5u ng=2 $ 4.5 um2, the density of the ota1 output diode
-xslp1 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u ng=2 $ matches diode, cascode at the pco density
-xslp2 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u ng=2 $ matches diode, cascode at the pco density
+xslp1 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u ng=2 $ matches diode, fingers drawn about the diode's centre, cascode at the pco density
+xslp2 vdd doa pco lp dido_ota2_pbranch w=3u l=1.5u wc=2u ng=2 $ matches diode, fingers drawn about the diode's centre, cascode at the pco density
 xklp vss nb2 nbc vcm lp dido_ota2_sink
-xshp1 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u ng=2 $ matches diode, cascode at the pco density
-xshp2 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u ng=2 $ matches diode, cascode at the pco density
+xshp1 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u ng=2 $ matches diode, fingers drawn about the diode's centre, cascode at the pco density
+xshp2 vdd dob pco hp dido_ota2_pbranch w=3u l=1.5u wc=2u ng=2 $ matches diode, fingers drawn about the diode's centre, cascode at the pco density
 xkhp vss nb2 nbc vcm hp dido_ota2_sink
 .ends dido_ota2
