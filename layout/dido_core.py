@@ -24,7 +24,7 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-PIN = {"Metal3": (30, 2), "Metal4": (50, 2)}
+PIN = {"Metal4": (50, 2)}
 
 # grid of the channels, in um
 TRACK = 0.5
@@ -58,7 +58,6 @@ class Drawing:
         self.layers = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
         self.pins = {k: self.layout.layer(*v) for k, v in PIN.items()}
         self.variants = {}
-        self.pins_at = []            # (net, channel, x) for every terminal
         self.stubs = []              # (net, x, y from, channel)
 
     def box(self, layer, x1, y1, x2, y2):
@@ -81,28 +80,33 @@ class Drawing:
         self.top.shapes(self.pins[layer]).insert(db.DText(net, db.DTrans(x, y)))
 
 
-def draw_mos(drawing, device, x, y, w, row):
-    """One PCell with a gate head above its channel and each terminal taken up on Metal2."""
+def terminals(device, x, w):
+    """Via places of the gate head and of the source and drain strips, and the device's width."""
     drain, gate, source, _ = device["nodes"]
     length = device["l"] * 1e6
+    return [(gate, x + 0.34 + length / 2, w + 0.38),
+            (source, x + 0.15, w - 0.305),
+            (drain, x + length + 0.53, w - 0.305)], length + 0.68
+
+
+def draw_mos(drawing, device, x, y, w, row):
+    """One PCell with a gate head above its channel and each terminal taken up on Metal2."""
     kind = "pmos" if device["model"].endswith("pmos") else "nmos"
-    drawing.pcell(kind, x, y, w=f"{w:g}u", l=f"{length:g}u", ng="1")
-    top = y + w
+    drawing.pcell(kind, x, y, w=f"{w:g}u", l=f"{device['l'] * 1e6:g}u", ng="1")
+    (gate, xg, yg), *strips = terminals(device, x, w)[0]
 
     # gate head
-    xg = x + 0.34 + length / 2
-    drawing.box("GatPoly", xg - 0.16, top, xg + 0.16, top + 0.53)
-    drawing.via("Cont", xg, top + 0.38, 0.16)
-    drawing.box("Metal1", xg - 0.18, top + 0.2, xg + 0.18, top + 0.56)
-    drawing.via("Via1", xg, top + 0.38)
-    drawing.stubs.append((gate, xg, top + 0.38, row))
+    drawing.box("GatPoly", xg - 0.16, y + w, xg + 0.16, y + w + 0.53)
+    drawing.via("Cont", xg, y + yg, 0.16)
+    drawing.box("Metal1", xg - 0.18, y + w + 0.2, xg + 0.18, y + w + 0.56)
+    drawing.via("Via1", xg, y + yg)
+    drawing.stubs.append((gate, xg, y + yg, row))
 
     # source and drain strips
-    for net, xs in ((source, x + 0.15), (drain, x + length + 0.53)):
-        drawing.box("Metal1", xs - 0.155, top - 0.45, xs + 0.155, top)
-        drawing.via("Via1", xs, top - 0.305)
-        drawing.stubs.append((net, xs, top - 0.305, row))
-    return length + 0.68
+    for net, xs, ys in strips:
+        drawing.box("Metal1", xs - 0.155, y + w - 0.45, xs + 0.155, y + w)
+        drawing.via("Via1", xs, y + ys)
+        drawing.stubs.append((net, xs, y + ys, row))
 
 
 def fingers(devices, path):
@@ -177,15 +181,6 @@ def slot_device(devices, slot):
     return (devices[path] if isinstance(path, str) else path), w
 
 
-def terminals(device, x, w):
-    """Places of the gate and of the source and drain vias, against the device's own origin."""
-    drain, gate, source, _ = device["nodes"]
-    length = device["l"] * 1e6
-    return [(gate, x + 0.34 + length / 2, w + 0.38),
-            (source, x + 0.15, w - 0.305),
-            (drain, x + length + 0.53, w - 0.305)], length + 0.68
-
-
 def caps(devices):
     order = ["xc1", "xc2", "xota1.xdlead", "xota1.xilead", "xota2.xllead"]
     result, x = [], 1.5
@@ -198,27 +193,28 @@ def caps(devices):
 
 
 def plan(devices, row_list):
-    """Terminal places per channel, before any y is known."""
-    channels = []
-    widths = []
+    """Each slot's place and each channel's terminals, before any y is known."""
+    channels, widths, places = [], [], []
     for kind, slots in row_list:
         x = 1.5
-        pins = [("vss" if kind == "n" else "vdd", 0.5, None)]
+        pins = [("vss" if kind == "n" else "vdd", 0.5)]
+        places.append([])
         for slot in slots:
             device, w = slot_device(devices, slot)
             points, width = terminals(device, x, w)
-            pins += [(net, px, py) for net, px, py in points]
+            pins += [(net, px) for net, px, _ in points]
+            places[-1].append((device, w, x))
             x += width + (DEVICE_GAP if kind == "n" else PMOS_GAP)
         channels.append(pins)
         widths.append(x + 0.5)
-    channels.append([(net, px, None) for _, _, _, tabs in caps(devices) for net, px in tabs])
-    return channels, widths
+    channels.append([tab for _, _, _, tabs in caps(devices) for tab in tabs])
+    return channels, widths, places
 
 
 def spines(channels):
     where = {}
     for index, pins in enumerate(channels):
-        for net, x, _ in pins:
+        for net, x in pins:
             where.setdefault(net, {}).setdefault(index, []).append(x)
     taken, result = set(), {}
     wanted = [n for n in where if len(where[n]) > 1 or n in PORTS]
@@ -256,22 +252,19 @@ def tracks(where, spine_x, index):
     return result, len(ends)
 
 
-def draw_cap(drawing, path, x, y, side):
+def draw_cap(drawing, x, y, side, tabs):
     drawing.pcell("cmim", x, y, w=f"{side:g}u", l=f"{side:g}u")
-    top_x, bottom_x = x + 1.5, x + side - 1.5
-    stacks = []
+    (_, top_x), (_, bottom_x) = tabs
 
     # top plate out on a TopMetal1 tab, down through TopVia1 onto a Metal5 island
     drawing.box("TopMetal1", top_x - 0.82, y + 1.5, top_x + 0.82, y - 3.9)
     drawing.via("TopVia1", top_x, y - 3.0, 0.42)
     drawing.box("Metal5", top_x - 0.5, y - 2.5, top_x + 0.5, y - 4.6)
-    stacks.append(top_x)
 
     # bottom plate out on a Metal5 tab
     drawing.box("Metal5", bottom_x - 0.5, y - 0.6, bottom_x + 0.5, y - 4.6)
-    stacks.append(bottom_x)
 
-    for sx in stacks:
+    for sx in (top_x, bottom_x):
         drawing.via("Via4", sx, y - 4.1)
         drawing.box("Metal4", sx - 0.2, y - 4.3, sx + 0.2, y - 3.9)
         drawing.via("Via3", sx, y - 4.1)
@@ -282,14 +275,13 @@ def draw_cap(drawing, path, x, y, side):
 def build(path):
     devices = schematic()
     row_list = rows(devices)
-    channels, widths = plan(devices, row_list)
+    channels, widths, places = plan(devices, row_list)
     where, spine_x = spines(channels)
     drawing = Drawing()
     track_y = {}
     y = 0.0
 
-    for index, (kind, slots) in enumerate(row_list):
-        gap = DEVICE_GAP if kind == "n" else PMOS_GAP
+    for index, (kind, _) in enumerate(row_list):
         supply = "vss" if kind == "n" else "vdd"
         width = widths[index]
 
@@ -299,10 +291,9 @@ def build(path):
         drawing.stubs.append((supply, 0.5, y + 0.5, index))
         base = y + 1.0 + (0.6 if kind == "n" else 1.0)
 
-        x, height = 1.5, 0.0
-        for slot in slots:
-            device, w = slot_device(devices, slot)
-            x += draw_mos(drawing, device, x, base, w, index) + gap
+        height = 0.0
+        for device, w, x in places[index]:
+            draw_mos(drawing, device, x, base, w, index)
             height = max(height, w)
         if kind == "p":
             drawing.box("NWell", -0.5, y - 0.5, width + 0.5, base + height + 0.8)
@@ -317,8 +308,8 @@ def build(path):
     assigned, count = tracks(where, spine_x, last)
     track_y[last] = {net: y + 0.2 + TRACK * k for net, k in assigned.items()}
     cap_y = y + TRACK * count + 5.5
-    for cap_path, x, side, tabs in caps(devices):
-        draw_cap(drawing, cap_path, x, cap_y, side)
+    for _, x, side, tabs in caps(devices):
+        draw_cap(drawing, x, cap_y, side, tabs)
         for net, sx in tabs:
             drawing.stubs.append((net, sx, cap_y - 4.1, last))
 
