@@ -2,6 +2,8 @@ SHELL := /bin/bash
 CONFIG := signoff/biquad.toml
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/gds/dido_core.gds
+KIT_RULES := $(LAYOUT_PYTHON) tools/kit_rules.py $(GDS)
 BENCH ?= five
 CORNER ?= tt
 
@@ -26,11 +28,11 @@ main: deps
 
 # the drawn core, from the kit's PCells
 gds: deps
-	$(LAYOUT_PYTHON) layout/dido_core.py build/gds/dido_core.gds
+	$(LAYOUT_PYTHON) layout/dido_core.py $(GDS)
 
 test: deps gds
 	$(PYTHON) -m pytest -q tests
-	$(LAYOUT_PYTHON) tools/kit_rules.py build/gds/dido_core.gds
+	$(KIT_RULES)
 	status=0; signoff run signoff/dido_core.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -48,12 +50,11 @@ plot-deps: deps
 	    || { apt-get update && apt-get install -y python3-matplotlib && $(PYTHON) -c "import matplotlib"; }
 
 # every committed plot, from fresh runs
-plots: plot-deps
+plots: plot-deps gds
 	rm -rf build/plots
 	signoff sim $(CONFIG) five --corner tt --samples 0 --out build/plots/five -j 2
 	$(PYTHON) tools/plot_five.py build/plots/five/spec/five/tt doc/five_responses.png
-	$(MAKE) gds
-	$(LAYOUT_PYTHON) tools/plot_layout.py build/gds/dido_core.gds doc/core_layout.png
+	$(LAYOUT_PYTHON) tools/plot_layout.py $(GDS) doc/core_layout.png
 
 # each block's shortest bench and the five bench at the crossings, outside CI
 crossings: deps
@@ -62,7 +63,7 @@ crossings: deps
 
 # LU.b and the wide-metal spacing rules on the drawn core
 kit-rules: gds
-	$(LAYOUT_PYTHON) tools/kit_rules.py build/gds/dido_core.gds
+	$(KIT_RULES)
 
 # one bench at one corner: make bench BENCH=ac_hi CORNER=ss_cold
 bench:
