@@ -1,8 +1,11 @@
 """Draws dido_core from the kit's PCells: python layout/dido_core.py build/gds/dido_core.gds"""
 
+import atexit
 import os
+import shutil
 import statistics
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -10,6 +13,11 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 os.environ.setdefault("KLAYOUT_PATH", KIT)
 sys.path.append(os.path.join(KIT, "python"))
 sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+
+# The kit's library writes its preprocessed modules under fixed names in the temp folder
+# and removes them, so two drawings at once (the fault runs) removed each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="dido_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
