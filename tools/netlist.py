@@ -82,3 +82,31 @@ def flatten(cells, top, prefix=""):
 
     walk(top, prefix, {p: p for p in cells[top]["ports"]}, {})
     return devices
+
+
+def top_level(root):
+    """The top level's own subcircuit, without the includes of the cells that signoff supplies."""
+    path = os.path.join(root, "cells", "dido_biquad.sp")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}")
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def expand_deck(deck_text, header, netlist_path, root, top_text=None):
+    """Deck lines with the top level's include replaced by signoff's header, its netlist and the
+    top level itself (or top_text), and the deck's own includes by their paths under benches/."""
+    top_text = top_level(root) if top_text is None else top_text
+    out = []
+    for line in deck_text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(".include") and "dido_biquad.sp" in lowered:
+            out += [f".include {header}", f".include {netlist_path}", top_text]
+        elif lowered.startswith(".include"):
+            name = line.split(None, 1)[1].strip()
+            out.append(f".include {os.path.join(root, 'benches', name)}")
+        else:
+            out.append(line)
+    return out

@@ -7,13 +7,11 @@ in whichever netlist runs: a cascode has its gate on nbc, pc or nc, a diode has 
 its drain, and its copies share that gate.
 """
 
-import math
 import os
-import re
-import subprocess
 import sys
 
-from netlist import NetlistError, flatten, read_subcircuits
+import spice
+from netlist import NetlistError, expand_deck, flatten, read_subcircuits
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CASCODE_GATES = ("nbc", "pc", "nc")
@@ -73,24 +71,16 @@ def probes(devices):
     return ["  " + line for line in lines]
 
 
-def top_level():
-    """The top level's own subcircuit, without the includes of the cells that signoff supplies."""
-    text = read_text(os.path.join(ROOT, "cells", "dido_biquad.sp"))
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
-
-
 def build_deck(deck_text, header, netlist_path, devices):
     if MARKER not in deck_text:
         raise BenchError(f"the deck has no line '{MARKER}'")
+    try:
+        lines = expand_deck(deck_text, header, netlist_path, ROOT)
+    except NetlistError as error:
+        raise BenchError(str(error))
     out = []
-    for line in deck_text.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith(".include") and "dido_biquad.sp" in lowered:
-            out += [f".include {header}", f".include {netlist_path}", top_level()]
-        elif lowered.startswith(".include"):
-            name = line.split(None, 1)[1].strip()
-            out.append(f".include {os.path.join(ROOT, 'benches', name)}")
-        elif line.strip() == MARKER:
+    for line in lines:
+        if line.strip() == MARKER:
             out += probes(devices)
         else:
             out.append(line)
@@ -98,17 +88,10 @@ def build_deck(deck_text, header, netlist_path, devices):
 
 
 def read_figures(log):
-    found = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+    found = spice.figures(log)
     wanted = [f"{name}_{r}_{'mv' if name in ('casc', 'diode_vds') else 'na'}"
               for r in ("hi", "lo") for name in FIGURES]
-    missing = [w for w in wanted if w not in found or not math.isfinite(found[w])]
+    missing = [w for w in wanted if w not in found]
     if missing:
         raise BenchError("no figure " + ", ".join(missing))
     return {w: found[w] for w in wanted}
@@ -126,16 +109,8 @@ def main(argv):
         return 2
     try:
         deck = build_deck(read_text(argv[0]), header, netlist_path, core_devices(read_text(netlist_path)))
-        path = os.path.join(folder, "out_dc.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, "out_dc.log"), "w") as handle:
-            handle.write(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
-            raise BenchError(f"ngspice failed (exit {run.returncode}), see out_dc.log")
-        figures = read_figures(run.stdout)
-    except BenchError as error:
+        figures = read_figures(spice.run(deck, folder, "out_dc"))
+    except (BenchError, spice.SpiceError) as error:
         print(f"out_dc: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
