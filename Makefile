@@ -7,7 +7,7 @@ KIT_RULES := $(LAYOUT_PYTHON) tools/kit_rules.py $(GDS)
 BENCH ?= five
 CORNER ?= tt
 
-.PHONY: deps plot-deps main gds test bench f0-mean plots crossings kit-rules clean
+.PHONY: deps plot-deps main gds test model bench f0-mean plots crossings kit-rules clean
 
 # tests/test_kit_rules.py runs the layout script with this interpreter when pytest's own lacks klayout
 export LAYOUT_PYTHON
@@ -15,6 +15,7 @@ export LAYOUT_PYTHON
 deps:
 	command -v ngspice >/dev/null || { apt-get update && apt-get install -y ngspice; }
 	command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	command -v verilator >/dev/null || { apt-get update && apt-get install -y verilator; }
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt \
 	    || $(PYTHON) -m pip install --quiet --break-system-packages -r requirements.txt
 	$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet klayout \
@@ -64,6 +65,10 @@ crossings: deps
 # LU.b and the wide-metal spacing rules on the drawn core
 kit-rules: gds
 	$(KIT_RULES)
+
+# the model against the whole circuit at one corner: make model CORNER=ss_cold
+model: gds
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=ac_hi CORNER=ss_cold
 bench:

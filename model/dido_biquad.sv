@@ -17,7 +17,7 @@ module dido_biquad #(
     output real  f0_hz                     // the loop's own f0 from its parameters
 );
     localparam real PI = 3.14159265358979;
-    localparam int NSTATE = 10;
+    localparam int NSTATE = 12;
 
     // parameters of one range, from the transistor block bench
     typedef struct {
@@ -25,6 +25,8 @@ module dido_biquad #(
         real fa, za_br, za_hp, za_ap, fn_hz, fq;
         // integrating nodes, and what each receives at balance besides the follower's copy
         real c11, c12, c21, c22, g1, g2, off_n1, off_n2;
+        // each node's RC branch, through the lead capacitors into the diode nodes
+        real cb1, tb1, cb2, tb2;
         // loop units: damping (OTA1 into n1), integrating (OTA1 into n2), loop (OTA2 into n1)
         real gm1, i1, gm2a, i2a, gm2b, i2b;
         // output units: gain, full-scale current and pole
@@ -43,10 +45,10 @@ module dido_biquad #(
     real steps[2];
     real f0s[2];
 
-    // state: follower copy and its slope, n1, n2, the six output units
+    // state: follower copy and its slope, n1, n2, the inner node of each RC branch, the six output units
     typedef real state_t[NSTATE];
-    localparam int S_Y = 0, S_DY = 1, S_V1 = 2, S_V2 = 3;
-    localparam int S_LP = 4, S_BP = 5, S_BR = 6, S_HP1 = 7, S_HP2 = 8, S_AP = 9;
+    localparam int S_Y = 0, S_DY = 1, S_V1 = 2, S_V2 = 3, S_B1 = 4, S_B2 = 5;
+    localparam int S_LP = 6, S_BP = 7, S_BR = 8, S_HP1 = 9, S_HP2 = 10, S_AP = 11;
 
     state_t x;
     real iin_last;
@@ -69,6 +71,8 @@ module dido_biquad #(
         q.c21 = get({r, "_c21"});     q.c22 = get({r, "_c22"});
         q.g1 = get({r, "_g1"});       q.g2 = get({r, "_g2"});
         q.off_n1 = get({r, "_off_n1"}); q.off_n2 = get({r, "_off_n2"});
+        q.cb1 = get({r, "_cb1"});     q.tb1 = get({r, "_tb1"});
+        q.cb2 = get({r, "_cb2"});     q.tb2 = get({r, "_tb2"});
         q.gm1 = get({r, "_gm1"});     q.i1 = get({r, "_i1"});
         q.gm2a = get({r, "_gm2a"});   q.i2a = get({r, "_i2a"});
         q.gm2b = get({r, "_gm2b"});   q.i2b = get({r, "_i2b"});
@@ -82,7 +86,8 @@ module dido_biquad #(
         q.go_hp = get({r, "_go_hp"}); q.go_ap = get({r, "_go_ap"});
         q.off_lp = get({r, "_off_lp"}); q.off_bp = get({r, "_off_bp"}); q.off_br = get({r, "_off_br"});
         q.off_hp = get({r, "_off_hp"}); q.off_ap = get({r, "_off_ap"});
-        if (q.c11 * q.c22 - q.c12 * q.c21 <= 0.0 || q.gm2a * q.gm2b <= 0.0 || q.fn_hz <= 0.0 || q.fq <= 0.0)
+        if (q.c11 * q.c22 - q.c12 * q.c21 <= 0.0 || q.gm2a * q.gm2b <= 0.0 || q.fn_hz <= 0.0 || q.fq <= 0.0
+            || q.tb1 <= 0.0 || q.tb2 <= 0.0)
             $fatal(1, "model: parameters of the %s range give no biquad", r);
         return q;
     endfunction
@@ -160,8 +165,11 @@ module dido_biquad #(
         d[S_DY] = wn * wn * (i - s[S_Y]) - wn / p.fq * s[S_DY];
 
         // node currents of n1 and n2 with the loop open
-        i1 = p.fa * s[S_Y] + p.off_n1 - unit(p.gm1, p.i1, s[S_V1]) - unit(p.gm2b, p.i2b, s[S_V2]) - p.g1 * s[S_V1];
-        i2 = unit(p.gm2a, p.i2a, s[S_V1]) + p.off_n2 - p.g2 * s[S_V2];
+        i1 = p.fa * s[S_Y] + p.off_n1 - unit(p.gm1, p.i1, s[S_V1]) - unit(p.gm2b, p.i2b, s[S_V2])
+             - p.g1 * s[S_V1] - p.cb1 / p.tb1 * (s[S_V1] - s[S_B1]);
+        i2 = unit(p.gm2a, p.i2a, s[S_V1]) + p.off_n2 - p.g2 * s[S_V2] - p.cb2 / p.tb2 * (s[S_V2] - s[S_B2]);
+        d[S_B1] = (s[S_V1] - s[S_B1]) / p.tb1;
+        d[S_B2] = (s[S_V2] - s[S_B2]) / p.tb2;
 
         // C dv/dt = i, with the coupling of each node into the other
         d[S_V1] = (p.c22 * i1 - p.c12 * i2) / (p.c11 * p.c22 - p.c12 * p.c21);

@@ -4,6 +4,7 @@ import os
 import re
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
@@ -24,6 +25,7 @@ def ideal_parameters(q=1.0, pole_ratio=300.0):
         full = 1e-3
         p = {"fa": 1.0, "za_br": 1.0, "za_hp": 1.0, "za_ap": 1.0, "fn_hz": pole_ratio * f0, "fq": 0.5,
              "c11": C, "c12": 0.0, "c21": 0.0, "c22": C, "g1": 0.0, "g2": 0.0, "off_n1": 0.0, "off_n2": 0.0,
+             "cb1": 0.0, "tb1": 1 / (2 * math.pi * f0), "cb2": 0.0, "tb2": 1 / (2 * math.pi * f0),
              "gm1": gm1, "i1": full, "gm2a": gm2, "i2a": full, "gm2b": gm2, "i2b": full}
         gains = {"lp": gm2, "bp": -gm1, "br": -gm1, "hp1": -gm1, "hp2": -gm2, "ap": -2 * gm1}
         for unit, gain in gains.items():
@@ -203,3 +205,20 @@ def test_open_top_level_adds_the_loop_nodes():
     assert text.count(".ends dido_biquad_open") == 1
     with pytest.raises(model.ModelError):
         model.open_top(".subckt other a b\n.ends other")
+
+
+def test_rc_branch_is_recovered():
+    omega = 2 * math.pi * 1e5 * np.array([0.1, 1.0, 10.0])
+    tau = 1 / (2 * math.pi * 560e3)
+    admittance = 2e-9 + 1j * omega * 4.2e-12 + 1j * omega * 0.63e-12 / (1 + 1j * omega * tau)
+    g, c, cs, fitted = model.rc_branch(omega, admittance)
+    assert g == pytest.approx(2e-9, rel=1e-3)
+    assert c == pytest.approx(4.2e-12, rel=1e-3)
+    assert cs == pytest.approx(0.63e-12, rel=1e-3)
+    assert fitted == pytest.approx(tau, rel=1e-3)
+
+
+def test_admittance_without_a_branch_shape_is_refused():
+    omega = 2 * math.pi * 1e5 * np.array([0.1, 1.0, 10.0])
+    with pytest.raises(model.ModelError, match="no RC branch"):
+        model.rc_branch(omega, [1e-9 + 1e-6j, -5e-6 + 1e-9j, 3e-6 - 2e-6j])

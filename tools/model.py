@@ -10,6 +10,8 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 import measure
 import spice
 from netlist import NetlistError, expand_deck, top_level
@@ -74,6 +76,41 @@ def figure(blocks, name):
     return blocks[name]
 
 
+def rc_branch(omega, admittance):
+    """g, C, Cs and tau of Y = g + jwC + jwCs/(1 + jw tau), fitted to a node's admittance.
+
+    The lead capacitors end on diode nodes, so each node's conductance rises steeply through
+    the band. The fit is linear in g, C and Cs for a given tau, which is searched on a grid
+    and then refined.
+    """
+    omega = np.asarray(omega, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    weight = 1 / np.abs(admittance)
+
+    def solve(tau):
+        real = np.stack([np.ones_like(omega), 0 * omega, omega ** 2 * tau / (1 + (omega * tau) ** 2)], 1)
+        imag = np.stack([0 * omega, omega, omega / (1 + (omega * tau) ** 2)], 1)
+        matrix = np.vstack([real * weight[:, None], imag * weight[:, None]])
+        target = np.concatenate([admittance.real * weight, admittance.imag * weight])
+        solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
+        return solution, float(np.sum((matrix @ solution - target) ** 2))
+
+    grid = np.logspace(-2, 2, 801) / np.median(omega)
+    best = min(grid, key=lambda tau: solve(tau)[1])
+    low, high = best / 1.02, best * 1.02
+    for _ in range(60):
+        first, second = low * (high / low) ** 0.382, low * (high / low) ** 0.618
+        if solve(first)[1] < solve(second)[1]:
+            high = second
+        else:
+            low = first
+    tau = math.sqrt(low * high)
+    (g, c, cs), residual = solve(tau)
+    if residual > 1e-4:
+        raise ModelError(f"a node admittance fits no RC branch (residual {residual:.2g})")
+    return g, c, cs, tau
+
+
 def parameters(blocks):
     """The model's parameters of both ranges, by name, from the block bench's figures.
 
@@ -106,14 +143,17 @@ def parameters(blocks):
         for node in ("n1", "n2") + PINS:
             p[f"off_{node}"] = figure(blocks, f"i_0_{node}_{r}") - copies.get(node, 0.0) * mean
 
-        # each node's admittance and the units between them at f0; what is not conductance there
-        # is taken as capacitance, the units' residual phase with it
+        # each node's admittance with its RC branch, and the units between the nodes at f0,
+        # where what is not conductance is taken as coupling capacitance
+        omega = [w0 / 10, w0, 10 * w0]
         g1 = -figure(blocks, f"g_n1_steered_{r}")
-        a11, a21, a12, a22 = y("n1", "n1", 1), y("n1", "n2", 1), y("n2", "n1", 1), y("n2", "n2", 1)
+        g11, c11, cb1, tb1 = rc_branch(omega, [-y("n1", "n1", k) for k in range(3)])
+        g2, c22, cb2, tb2 = rc_branch(omega, [-y("n2", "n2", k) for k in range(3)])
+        a21, a12 = y("n1", "n2", 1), y("n2", "n1", 1)
         p.update({
-            "c11": -a11.imag / w0, "c12": -a12.imag / w0, "c21": -a21.imag / w0, "c22": -a22.imag / w0,
-            "g1": g1, "g2": -a22.real,
-            "gm1": -a11.real - g1, "i1": -full_scale("1", "n1") - SATURATION_V * g1,
+            "c11": c11, "c12": -a12.imag / w0, "c21": -a21.imag / w0, "c22": c22,
+            "g1": g1, "g2": g2, "cb1": cb1, "tb1": tb1, "cb2": cb2, "tb2": tb2,
+            "gm1": g11 - g1, "i1": -full_scale("1", "n1") - SATURATION_V * g1,
             "gm2a": a21.real, "i2a": full_scale("1", "n2"),
             "gm2b": -a12.real, "i2b": -full_scale("2", "n1"),
         })
@@ -205,16 +245,17 @@ def band_pass(program, params_path, folder, r, mean, points_per_decade=200, low=
 
 # the whole circuit
 
-def circuit_f0(header, netlist_path, folder):
-    """Band-pass f0 of the whole circuit in each range, from the decks of ac_hi and ac_lo."""
-    f0 = {}
+def circuit_band_pass(header, netlist_path, folder):
+    """Band-pass f0 and Q of the whole circuit in each range, from the decks of ac_hi and ac_lo."""
+    result = {}
     for r, deck in (("hi", "ac_hi.sp"), ("lo", "ac_lo.sp")):
         lines = expand_deck(read_text(os.path.join(ROOT, "benches", deck)), header, netlist_path, ROOT)
         spice.run("\n".join(lines) + "\n", folder, f"circuit_{r}")
         table = os.path.join(folder, f"circuit_{r}.txt")
         os.replace(os.path.join(folder, "ac.txt"), table)
-        f0[r] = measure.ac_figures(table)["f0_khz"] * 1e3
-    return f0
+        figures = measure.ac_figures(table)
+        result[r] = (figures["f0_khz"] * 1e3, figures["q"])
+    return result
 
 
 def main(argv):
@@ -235,18 +276,19 @@ def main(argv):
         program = build(folder)
         model = {r: band_pass(program, params_path, folder, r, figure(blocks, f"imean_{r}_na") * 1e-9)
                  for r in RANGES}
-        circuit = circuit_f0(header, netlist_path, folder)
+        circuit = circuit_band_pass(header, netlist_path, folder)
     except (ModelError, NetlistError, spice.SpiceError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    errors = {r: 100 * (model[r][0] / circuit[r] - 1) for r in RANGES}
+    errors = {r: 100 * (model[r][0] / circuit[r][0] - 1) for r in RANGES}
     worst = max(errors.values(), key=abs)
     print(f"f0_err_pct = {abs(worst):.4g}")
     for r in RANGES:
         print(f"f0_{r}_khz = {model[r][0] / 1e3:.6g}")
         print(f"q_{r} = {model[r][1]:.6g}")
-        print(f"circuit_f0_{r}_khz = {circuit[r] / 1e3:.6g}")
+        print(f"circuit_f0_{r}_khz = {circuit[r][0] / 1e3:.6g}")
+        print(f"circuit_q_{r} = {circuit[r][1]:.6g}")
         print(f"f0_err_{r}_pct = {errors[r]:.4g}")
     for name in ("gm1", "gm2a", "gm2b", "c11", "c22"):
         for r in RANGES:
