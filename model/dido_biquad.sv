@@ -134,8 +134,8 @@ module dido_biquad #(
         ranges[1] = load("hi");
 
         // The step is a fixed share of each range's own f0, because the fastest pole in
-        // either range (an output unit near 3 MHz in the 100 kHz range) then lies below a
-        // tenth of the sampling rate.
+        // either range (an output unit at 33 to 47 f0) then lies below a fortieth of the
+        // sampling rate, and a tone at 100 f0 still gets 20 steps a period.
         foreach (ranges[r]) begin
             f0s[r] = $sqrt(ranges[r].gm2a * ranges[r].gm2b
                            / (ranges[r].c11 * ranges[r].c22 - ranges[r].c12 * ranges[r].c21)) / (2.0 * PI);

@@ -65,3 +65,75 @@ the 10 kHz range, bench ``input_range``). There the follower's clamp takes part 
 the band-pass peak is no longer that of the biquad. The mean that each range accepts is therefore
 the input range of the note on the follower's input range, less the peak of the tone, and the
 datasheet will give it with f0 against the mean.
+
+With the core drawn, ``make f0-mean`` was run again on 2026-12-25 (extracted core, follower and
+bias tree as schematics). The points at 30 nA and 3 nA equal the f0 rows' nominal figures.
+
+.. list-table:: f0 in kHz against the mean, extracted core, ``make f0-mean``
+   :header-rows: 1
+
+   * - Range and mean
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 kHz range, 10 nA
+     - 99.47
+     - 89.24
+     - 113.72
+   * - 100 kHz range, 20 nA
+     - 99.12
+     - 88.88
+     - 113.41
+   * - 100 kHz range, 30 nA
+     - 98.49
+     - 88.22
+     - 112.85
+   * - 100 kHz range, 40 nA
+     - 97.56
+     - 87.24
+     - 112.04
+   * - 100 kHz range, 60 nA
+     - 94.81
+     - 84.34
+     - 109.65
+   * - 100 kHz range, 100 nA
+     - (20.10)
+     - (81.04)
+     - 101.59
+   * - slope at 30 nA
+     - −0.079 %/nA
+     - −0.093 %/nA
+     - −0.061 %/nA
+   * - 10 kHz range, 1 nA
+     - 10.06
+     - 9.053
+     - 11.03
+   * - 10 kHz range, 2 nA
+     - 9.993
+     - 8.992
+     - 10.98
+   * - 10 kHz range, 3 nA
+     - 9.900
+     - 8.899
+     - 10.91
+   * - 10 kHz range, 4 nA
+     - 9.778
+     - 8.773
+     - 10.80
+   * - 10 kHz range, 5 nA
+     - 9.624
+     - 8.613
+     - 10.67
+   * - 10 kHz range, 10 nA
+     - (10.83)
+     - (9.680)
+     - (9.614)
+   * - slope at 3 nA
+     - −1.08 %/nA
+     - −1.23 %/nA
+     - −0.83 %/nA
+
+Figures in parentheses lie above the input range of the sign-off run on the same circuit (bench
+``input_range``: 101.5, 88.2 and 123.5 nA in the 100 kHz range, 9.66, 8.13 and 8.21 nA in the
+10 kHz range), or, at 100 nA and tt, 1.5 nA below it. There the band-pass peak is no longer that
+of the biquad, so the mean that a range accepts is taken below these points.
