@@ -7,7 +7,7 @@ KIT_RULES := $(LAYOUT_PYTHON) tools/kit_rules.py $(GDS)
 BENCH ?= five
 CORNER ?= tt
 
-.PHONY: deps plot-deps main gds test bench f0-mean plots crossings kit-rules clean
+.PHONY: deps plot-deps main gds test bench f0-mean plots datasheet-figures crossings kit-rules clean
 
 # tests/test_kit_rules.py runs the layout script with this interpreter when pytest's own lacks klayout
 export LAYOUT_PYTHON
@@ -54,7 +54,17 @@ plots: plot-deps gds
 	rm -rf build/plots
 	signoff sim $(CONFIG) five --corner tt --samples 0 --out build/plots/five -j 2
 	$(PYTHON) tools/plot_five.py build/plots/five/spec/five/tt doc/five_responses.png
+	for bench in ac_hi ac_lo; do for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 30 --out build/plots/$${bench}_$$corner -j 2 || exit 1; \
+	done; done
+	$(PYTHON) tools/plot_samples.py build/plots doc/f0_q_samples.png
+	signoff sim $(CONFIG) settle --corner tt --out build/plots/settle -j 2
+	$(PYTHON) tools/plot_step.py build/plots/settle/spec/settle/tt doc/range_step.png
 	$(LAYOUT_PYTHON) tools/plot_layout.py $(GDS) doc/core_layout.png
+
+# the datasheet's tables of block supply, output DC, overload, input range and follower loop, outside CI
+datasheet-figures: gds
+	$(PYTHON) tools/datasheet_figures.py doc/records/datasheet_figures.rst
 
 # each block's shortest bench and the five bench at the crossings, outside CI
 crossings: deps
