@@ -4,6 +4,7 @@
 Usage: python3 tools/datasheet_figures.py [OUTPUT.rst]
 """
 import datetime
+import math
 import os
 import re
 import statistics
@@ -95,7 +96,13 @@ def read_cases(folder):
 
 
 def number(value, scale=1.0):
-    return "none" if value is None else f"{value * scale:.3g}"
+    """Three significant digits, never in exponent form."""
+    if value is None:
+        return "none"
+    value *= scale
+    if value == 0:
+        return "0"
+    return f"{value:.{max(0, 2 - math.floor(math.log10(abs(value))))}f}"
 
 
 def list_table(header, rows, widths):
@@ -109,8 +116,13 @@ def list_table(header, rows, widths):
 def section(title, text, runs, header, rows, widths):
     """A titled table with the runs that made it, their netlists and anything that went wrong."""
     lines = [title, "-" * len(title), ""] + text + [""]
-    commands = sorted({" ".join(run.command) for run in runs})
-    lines.append("Made by " + ", ".join(f"``{command}``" for command in commands) + f" ({netlists(runs)}).")
+    command = " ".join(runs[0].command)
+    at = ""
+    if len(runs) > 1:
+        command = command.replace(f"--corner {runs[0].corner}", "--corner CORNER")
+        corners = [run.corner for run in runs]
+        at = f" at {', '.join(corners[:-1])} and {corners[-1]}"
+    lines.append(f"Made by ``{command}``{at} ({netlists(runs)}).")
     lines.append("")
     lines += list_table(header, rows, widths)
     for run in runs:
