@@ -7,7 +7,7 @@ import os
 import sys
 
 import spice
-from netlist import NetlistError, expand_deck, top_level
+from netlist import NetlistError, expand_deck, read_text, top_level
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = ("bias", "docf", "core")
@@ -17,14 +17,6 @@ SUM_TOLERANCE = 0.01
 
 class BenchError(Exception):
     pass
-
-
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
 
 
 def probed_top(top_text):

@@ -14,7 +14,7 @@ import numpy as np
 
 import measure
 import spice
-from netlist import NetlistError, expand_deck, top_level
+from netlist import NetlistError, expand_deck, read_text, top_level
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RANGES = ("hi", "lo")
@@ -23,14 +23,6 @@ OUTPUTS = measure.OUTPUTS
 
 class ModelError(Exception):
     pass
-
-
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}")
 
 
 def open_top(top_text):

@@ -84,14 +84,17 @@ def flatten(cells, top, prefix=""):
     return devices
 
 
-def top_level(root):
-    """The top level's own subcircuit, without the includes of the cells that signoff supplies."""
-    path = os.path.join(root, "cells", "dido_biquad.sp")
+def read_text(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error.strerror}")
+
+
+def top_level(root):
+    """The top level's own subcircuit, without the includes of the cells that signoff supplies."""
+    text = read_text(os.path.join(root, "cells", "dido_biquad.sp"))
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 

@@ -11,7 +11,7 @@ import os
 import sys
 
 import spice
-from netlist import NetlistError, expand_deck, flatten, read_subcircuits
+from netlist import NetlistError, expand_deck, flatten, read_subcircuits, read_text
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CASCODE_GATES = ("nbc", "pc", "nc")
@@ -24,14 +24,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 class BenchError(Exception):
     pass
-
-
-def read_text(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
 
 
 def core_devices(text, top="dido_core"):
@@ -110,7 +102,7 @@ def main(argv):
     try:
         deck = build_deck(read_text(argv[0]), header, netlist_path, core_devices(read_text(netlist_path)))
         figures = read_figures(spice.run(deck, folder, "out_dc"))
-    except (BenchError, spice.SpiceError) as error:
+    except (BenchError, NetlistError, spice.SpiceError) as error:
         print(f"out_dc: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
