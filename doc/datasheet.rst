@@ -1,0 +1,443 @@
+DIDO-BIQUAD datasheet
+=====================
+
+DIDO-BIQUAD is a current-mode universal biquad for the readout channel of a photodiode, built as
+hard IP in IHP SG13G2 from the kit's low-voltage MOS devices and MIM capacitors. One photodiode
+current gives low-pass, band-pass, high-pass, band-reject and all-pass current outputs at once.
+The range pin sets the band-pass centre frequency f0 to 100 kHz or 10 kHz at a Q of 1, untrimmed,
+from a supply of 5.8 uA (100 kHz range) or 0.87 uA (10 kHz range).
+
+A regulated common-gate current follower (dido_docf) holds the photodiode near 0.35 V and copies
+its current into the first integrator node n1 and into the br, hp and ap pins. Two multiple-output
+OTAs in weak inversion and two grounded MIM capacitors (dido_core) form a two-integrator loop.
+gm2 sets f0 and gm1 the bandwidth, so Q is set by the ratio of the two tail currents. The bias tree
+(dido_bias) derives every tail from the 100 nA PTAT reference and switches them by ten with the
+range pin. The core is drawn (layout below) and every figure of the core is taken from its
+extracted netlist.
+
+.. list-table:: Transfer functions, D(s) = s² C1 C2 + s C2 gm1 + gm2²
+   :header-rows: 1
+
+   * - Output
+     - Transfer function from the pin current
+   * - lp
+     - gm2² / D
+   * - bp
+     - −s C2 gm1 / D
+   * - br
+     - (s² C1 C2 + gm2²) / D
+   * - hp
+     - s² C1 C2 / D
+   * - ap
+     - (s² C1 C2 − s C2 gm1 + gm2²) / D
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+   * - iin
+     - input
+     - photodiode current, positive into the pin, held near 0.35 V
+   * - rng
+     - input
+     - range select at CMOS levels, high selects 100 kHz
+   * - iref
+     - input
+     - 100 nA PTAT reference at 27 °C, sunk by a diode-connected NMOS
+   * - lp, bp, hp, br, ap
+     - output
+     - currents into a next stage held near vdd/2, positive when they leave the pin
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 1.08 V to 1.32 V
+   * - temperature
+     - 0 °C to 70 °C
+   * - reference
+     - 100 nA at 27 °C, proportional to absolute temperature
+   * - photodiode capacitance
+     - 1 pF to 10 pF (2 pF in the characterisation unless stated)
+   * - input, mean plus peak
+     - 88 nA or less in the 100 kHz range, 8.1 nA or less in the 10 kHz range
+   * - next stage
+     - held near vdd/2, characterised with 10 kOhm and 0.5 pF
+
+The corners of the characterisation are tt (typical, 1.2 V, 27 °C), ss_cold (slow MOS, resistors
+and capacitors, 1.08 V, 0 °C) and ff_hot (fast, 1.32 V, 70 °C).
+
+Characteristics
+---------------
+
+Unless a line says otherwise, the figures come from the sign-off run ``signoff run
+signoff/biquad.toml`` of 2026-12-25, with the core extracted from its layout and the follower and
+the bias tree as schematics. Lines with samples give the range over 30 fixed-seed mismatch
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run, source
+   * - f0, 100 kHz range, nominal
+     -
+     - 98.49 kHz
+     - 88.22 kHz
+     - 112.9 kHz
+     - five, extracted
+   * - f0, 100 kHz range, 30 samples
+     - 80 to 120 kHz
+     - 93.6 to 104.2
+     - 83.2 to 93.8
+     - 108.2 to 118.4
+     - ac_hi, extracted
+   * - f0, 10 kHz range, 30 samples
+     - 8 to 12 kHz
+     - 9.25 to 10.56
+     - 8.26 to 9.55
+     - 10.28 to 11.48
+     - ac_lo, extracted
+   * - Q, 100 kHz range, 30 samples
+     - 0.85 to 1.15
+     - 0.951 to 1.074
+     - 0.927 to 1.054
+     - 0.987 to 1.104
+     - ac_hi, extracted
+   * - Q, 10 kHz range, 30 samples
+     - 0.85 to 1.15
+     - 0.941 to 1.094
+     - 0.918 to 1.077
+     - 0.972 to 1.111
+     - ac_lo, extracted
+   * - lp gain at 1 kHz, 100 kHz range
+     - ±0.5 dB
+     - 0.01 dB
+     - −0.09 dB
+     - 0.08 dB
+     - ac_hi, extracted
+   * - bp THD, 30 nA peak at f0, 100 kHz range
+     - 3% or less
+     - 0.80%
+     - 0.93%
+     - 0.64%
+     - thd, extracted
+   * - bp noise, 1 kHz to 1 MHz, 100 kHz range
+     - 1 nA rms or less
+     - 0.77 nA
+     -
+     -
+     - noise (.noise), extracted
+   * - supply current, 100 kHz range
+     - 6 uA or less
+     - 5.77 uA
+     -
+     -
+     - idd, extracted
+   * - supply current, 10 kHz range (stretch)
+     - 1.5 uA or less
+     - 0.87 uA
+     -
+     -
+     - idd, extracted
+   * - bp settling after the range steps up, 2% band
+     - 50 us or less
+     - 23.5 us
+     - 23.4 us
+     -
+     - settle, extracted
+   * - largest gain error of the five outputs against D(s)
+     - 1.5 dB or less
+     - 0.97 dB
+     - 0.70 dB
+     - 1.27 dB
+     - five, extracted
+   * - largest phase error of the five outputs against D(s)
+     - 20° or less
+     - 13.6°
+     - 12.4°
+     - 15.5°
+     - five, extracted
+   * - ap phase at f0, 100 kHz range (stretch)
+     - −190° to −170°
+     - −189.6°
+     - −188.9°
+     - −190.7°, not met
+     - ac_hi, extracted
+   * - loop phase margin, 100 kHz and 10 kHz ranges
+     - 45° or more
+     - 53.1°, 53.4°
+     - 54.0°, 54.2°
+     - 51.8°, 52.6°
+     - loop, extracted
+   * - model f0 against the transistors, worst of both ranges
+     - 3% or less
+     - 0.21%
+     - 0.21%
+     - 0.38%
+     - model, model and extracted
+
+Mismatch of the output units is not met. The largest gain error of the five outputs over 30
+samples at tt is 2.42 dB against 1.5 dB (sample 2, 10 samples above, run five with samples,
+extracted). Three attempts on the output units and four on the follower did not bring it within
+the limit (note on gain error under mismatch), and it stands in the pending list with that figure.
+The all-pass phase at f0 is a stretch figure and misses its window by 0.7° at ff_hot.
+
+.. image:: five_responses.png
+   :alt: gain and phase of the five outputs in both ranges
+
+The five responses at tt, both ranges (``signoff sim signoff/biquad.toml five --corner tt
+--samples 0``, extracted core, plotted by tools/plot_five.py in ``make plots``).
+
+.. image:: f0_q_samples.png
+   :alt: f0 against Q over 30 mismatch samples at three corners, both ranges
+
+f0 against Q for the 30 mismatch samples at each corner, with the windows of the f0 and Q rows
+(``signoff sim signoff/biquad.toml ac_hi`` and ``ac_lo`` with ``--samples 30`` at each corner,
+extracted core, tools/plot_samples.py).
+
+Input range and the mean photocurrent
+-------------------------------------
+
+The input range is the largest DC input, the mean and the peak of the signal together, that lp
+follows within 1%. Above it the follower's clamp starts to take current and the pin rises.
+Bench input_range, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - 100 kHz
+     - 102 nA
+     - 88.2 nA
+     - 123 nA
+     - 60 nA or more
+   * - 10 kHz
+     - 9.66 nA
+     - 8.13 nA
+     - 8.21 nA
+     - 6 nA or more
+
+No sink removes the mean ahead of the loop, so OTA2's loop unit carries the whole mean at DC and
+loses transconductance with the square of the mean over its tail. f0 therefore falls as the mean
+rises, by 0.079%/nA at a 30 nA mean in the 100 kHz range and by 1.08%/nA at a 3 nA mean in the
+10 kHz range at tt. The band-pass f0 at each mean, from ``make f0-mean`` (bench f0_mean,
+extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, mean
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 kHz, 10 nA
+     - 99.47 kHz
+     - 89.24 kHz
+     - 113.72 kHz
+   * - 100 kHz, 30 nA
+     - 98.49 kHz
+     - 88.22 kHz
+     - 112.85 kHz
+   * - 100 kHz, 60 nA
+     - 94.81 kHz
+     - 84.34 kHz
+     - 109.65 kHz
+   * - 10 kHz, 1 nA
+     - 10.06 kHz
+     - 9.053 kHz
+     - 11.03 kHz
+   * - 10 kHz, 3 nA
+     - 9.900 kHz
+     - 8.899 kHz
+     - 10.91 kHz
+   * - 10 kHz, 5 nA
+     - 9.624 kHz
+     - 8.613 kHz
+     - 10.67 kHz
+
+The mean must leave room for the peak of the signal within the input range. With the 30 nA peak
+full scale of the 100 kHz range, a mean up to 58 nA keeps every corner inside the input range,
+and with the 3 nA full scale of the 10 kHz range, a mean up to 5.1 nA. At 100 nA in the 100 kHz
+range at tt, just below that corner's input range, the band-pass response is no longer the
+biquad's (note on f0 against the mean photocurrent).
+
+Photodiode capacitance
+----------------------
+
+The follower supports photodiodes of 1 pF to 10 pF. Its local loop keeps 57.5° or more of phase
+margin over that range in both ranges at every corner (bench cf_loop, row cf_loop_pm). With 10 pF
+the band-pass settles after the range step in 31.9 us at tt and 36.4 us at ss_cold against 50 us
+(bench settle_10p). A larger photodiode slows the follower further and shifts the all-pass phase.
+
+.. list-table:: Follower loop, bench cf_loop, extracted core
+   :header-rows: 1
+
+   * - Corner, range
+     - Margin, 1 pF
+     - Margin, 10 pF
+   * - tt, 100 kHz
+     - 61.5°
+     - 57.5°
+   * - tt, 10 kHz
+     - 61.9°
+     - 60.1°
+   * - ss_cold, 100 kHz
+     - 62.0°
+     - 60.0°
+   * - ss_cold, 10 kHz
+     - 64.7°
+     - 58.9°
+   * - ff_hot, 100 kHz
+     - 61.4°
+     - 58.0°
+   * - ff_hot, 10 kHz
+     - 60.3°
+     - 64.2°
+
+Output DC at zero input
+-----------------------
+
+With no photocurrent, each output carries a DC current set by the offsets of the OTA pairs and
+the mismatch of the output units. The nominal circuit is within 0.43 nA in the 100 kHz range and
+0.036 nA in the 10 kHz range at tt (rows dc_*, bench out_dc). Over mismatch the spread is much
+larger, because lp, bp, hp and ap see the input offset of each output pair against its loop pair
+multiplied by the pair's gm. Bench out_dc with 30 samples at tt, extracted core, in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - 100 kHz, standard deviation
+     - 100 kHz, min to max
+     - 10 kHz, standard deviation
+     - 10 kHz, min to max
+   * - lp
+     - 17.4
+     - −30.4 to 35.9
+     - 1.98
+     - −3.61 to 4.47
+   * - bp
+     - 8.53
+     - −19.4 to 17.8
+     - 0.99
+     - −2.45 to 2.02
+   * - hp
+     - 12.0
+     - −22.1 to 21.9
+     - 1.36
+     - −2.41 to 2.28
+   * - br
+     - 10.2
+     - −20.3 to 20.4
+     - 1.14
+     - −2.34 to 2.29
+   * - ap
+     - 17.2
+     - −27.3 to 36.8
+     - 1.92
+     - −3.02 to 4.27
+
+This spread is of the order of the full scale of each range. The next stage must therefore block
+DC or cancel it, for example by a high-pass of its own or by measuring the outputs at zero light.
+No row of the specification holds it, and the project's output DC rows hold the nominal circuit
+only. The pending list carries it as an open finding.
+
+Recovery from overload
+----------------------
+
+A 300 nA overload, ten times the 100 kHz range's tone and a hundred times the 10 kHz range's full
+scale, is held for 290 us with the photodiode shunt to ground. The pin stays at least 619 mV below
+vdd. After the overload ends, lp returns within 2% of an in-range step in 1.17 to 1.25 times the
+settling time of that step alone (bench overload, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 kHz range, recovery
+     - 10 kHz range, recovery
+   * - tt
+     - 16.4 us (1.22 times the step's settling)
+     - 163 us (1.22)
+   * - ss_cold
+     - 18.3 us (1.25)
+     - 181 us (1.24)
+   * - ff_hot
+     - 14.0 us (1.17)
+     - 145 us (1.19)
+
+Range step
+----------
+
+.. image:: range_step.png
+   :alt: band-pass output around the range step from 10 kHz to 100 kHz
+
+The band-pass output around the step of the range pin from 10 kHz to 100 kHz with a 30 nA,
+100 kHz tone on a 30 nA mean, with its amplitude over one period and the 2% band (bench settle at
+tt, extracted core, tools/plot_step.py). Before the step the tone overloads the 10 kHz range and
+bp stays near zero. It settles 23.5 us after the step. The largest band-pass current within
+10 us is 23.6 nA after the step up and 38.2 nA after the step down (bench step, tt).
+
+Supply current
+--------------
+
+The reference is fed from the bench and is not included. Bench idd_blocks at tt, with the rows'
+mean at the input, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - 100 kHz range
+     - 10 kHz range
+   * - bias tree (dido_bias)
+     - 0.747 uA
+     - 0.369 uA
+   * - current follower (dido_docf)
+     - 1.91 uA
+     - 0.192 uA
+   * - core (dido_core)
+     - 3.11 uA
+     - 0.308 uA
+   * - whole
+     - 5.77 uA
+     - 0.869 uA
+
+Layout
+------
+
+.. image:: core_layout.png
+   :alt: layout of dido_core
+
+The core is 171 um by 175 um, with both OTAs in nine rows of matched devices and the two MIM
+capacitors above them (tools/plot_layout.py from ``make gds``). The layout page describes it.
+
+Model
+-----
+
+The real-number model (model page) agrees with the extracted transistors on band-pass f0 within
+0.38% at every corner, and gives the records that are too long for the transistors: distortion
+against amplitude, f0 and Q against gm1 and gm2, the five responses over four decades and f0
+against the mean. These records are in doc/records/, each with the run that made it.

@@ -71,7 +71,7 @@ project's own rows on the repairs of the design review (L1 to L9).
 | loop_pm_100k, loop_pm_10k | 45° or more | 53.1°, 53.4° | 54.0°, 54.2° | 51.8°, 52.6° | 53.2 and 53.6, 54.1 and 54.4, 51.9 and 52.7 | loop |
 | cf_loop_pm, worst of 1 pF and 10 pF, both ranges | 45° or more | 57.5° | 58.9° | 58.0° | | cf_loop |
 | core_f0_100k, the core alone (dido_core configuration) | 80 to 120 kHz | met at all three corners | | | | core |
-| model_f0 | 3% or less | not built | | | | model |
+| model_f0, worst of both ranges | 3% or less | 0.21% | 0.21% | 0.38% | | model |
 
 | Project row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -88,21 +88,31 @@ project's own rows on the repairs of the design review (L1 to L9).
 
 The drawn core passes the kit's DRC and LVS and its own configuration (`signoff run
 signoff/dido_core.toml`: SIGNOFF PASS). LU.b and the wide-metal spacing rules are measured on its
-GDS by the project's own script (`make kit-rules`, no violation), and three planted faults are
-caught by the sign-off run: an OTA1 integrating copy at half width (fails f0_100k, with the core
-drawn again from the patched schematic), the follower without its lead (fails cf_loop_pm) and
-the core drawn without its substrate ties (fails LU.b in the own script). The layout, its
-matching and its checks are described in doc/layout.rst.
+GDS by the project's own script (`make kit-rules`, no violation), and four planted faults are
+caught by the sign-off run: an OTA1 integrating copy at half width, which fails f0_100k on the
+transistors and model_own_f0_100k through the model (the core is drawn again from the patched
+schematic), the follower without its lead (fails cf_loop_pm) and the core drawn without its
+substrate ties (fails LU.b in the own script). The layout, its matching and its checks are
+described in doc/layout.rst.
+
+The real-number model (doc/model.rst) takes its parameters from a block bench of the same corner
+and agrees with the extracted transistors on band-pass f0 within 0.4% at every corner. Its own
+f0 is held to the specification's window by the project rows model_own_f0_100k and
+model_own_f0_10k. The specification asks for no logic block, and the range pin's inverters are
+transistors in dido_bias, so the project has no OpenROAD flow and no logic fault.
 
 f0 against the mean photocurrent (L5) is printed by bench f0_mean, which `make f0-mean` runs
-outside CI: −0.078 %/nA at a 30 nA mean in the 100 kHz range and −1.06 %/nA at a 3 nA mean in the
-10 kHz range at tt, on the schematic before the core was drawn (note on f0 against the mean
-photocurrent). `make crossings` runs each block's shortest bench and the whole circuit's five and
+outside CI: −0.079 %/nA at a 30 nA mean in the 100 kHz range and −1.08 %/nA at a 3 nA mean in the
+10 kHz range at tt, with the extracted core (note on f0 against the mean photocurrent). The
+datasheet (doc/datasheet.rst) gives it with the input range, the supported photodiodes, the
+output DC, the recovery from overload and each block's supply current. `make crossings` runs each block's shortest bench and the whole circuit's five and
 output DC benches at the crossings of the specification's ranges, outside CI, and writes
 doc/crossings.rst.
 
-Not yet built: the real-number model. It stands in signoff/pending with every row that is not
-met, tf_gain_mismatch among them.
+Every part of the specification is built. signoff/pending holds the one locked row that is not
+met, tf_gain_mismatch, with its best figure and its three recorded attempts, and one finding
+that no row holds: the output DC at zero input spreads over mismatch by about the full scale of
+each range (doc/datasheet.rst, output DC at zero input).
 
 ![Five responses at the typical corner](doc/five_responses.png)
 
