@@ -226,3 +226,27 @@ The layout fault no_substrate_ties draws the core without its ptap strips. The p
 LU.b measurement fails on it, and the run catches it together with the two circuit faults. The
 OTA1 fault now draws the core again from the patched schematic, so that it acts on the extracted
 netlist.
+
+The model and the datasheet
+---------------------------
+
+The real-number model (model page) takes its parameters from a block bench that holds n1 and n2
+at vcm with the bias tree, the follower and the extracted core in place. The bench model runs the
+block bench, the model and the whole circuit at the same corner. On 2026-12-25 the model's
+band-pass f0 agreed with the whole circuit within 0.21%, 0.21% and 0.38% at tt, ss_cold and
+ff_hot (worst of both ranges, ``signoff sim signoff/biquad.toml model``). The first model read
+up to 1.9% high, because it froze each node's admittance at f0 and left out the photodiode
+shunt's share of the mean (note on the model's f0 above the transistors). The OTA1 half-copy
+fault moves the model's own f0 with the transistors' (86.1 kHz against 86.8 kHz at tt in the
+100 kHz range), and fails the project row model_own_f0_100k at ss_cold.
+
+The datasheet's runs brought one finding that no row held. With no photocurrent, the outputs'
+DC spreads over 30 mismatch samples at tt with a standard deviation of 17.4 nA on lp and 17.2 nA
+on ap in the 100 kHz range, and 1.98 nA on lp in the 10 kHz range (bench out_dc with samples,
+extracted core). Each output pair sits on the same inputs as its loop pair, and at DC the loop
+pair's offset sets n1 and n2, so every output carries the difference of the two pairs' input
+offsets times the output pair's gm. The spread is of the order of each range's full scale. The
+project's output DC rows, taken for L3, hold the nominal circuit only and are met. No repair was
+made, since a shared pair would bring back the lag of L9's loop units into the outputs. The
+datasheet states the spread and asks the next stage to block or cancel DC, and the pending list
+carries the finding.
