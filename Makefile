@@ -55,6 +55,31 @@ plots: plot-deps gds
 	signoff sim $(CONFIG) five --corner tt --samples 0 --out build/plots/five -j 2
 	$(PYTHON) tools/plot_five.py build/plots/five/spec/five/tt doc/five_responses.png
 	$(LAYOUT_PYTHON) tools/plot_layout.py $(GDS) doc/core_layout.png
+	signoff sim $(CONFIG) model --corner tt --out build/plots/model -j 2 && $(PYTHON) tools/plot_phase_error.py build/plots/model/spec/model/tt $(PHASE_PLOT)
+
+# records through the real-number model at tt, outside CI; a point that fails is written and fails the target
+RECORDS := $(PYTHON) tools/model_records.py
+MODEL_RUN := build/records/model_tt/spec/model/tt
+PHASE_PLOT := doc/records/phase_error.png
+
+.PHONY: model-thd model-gm model-responses model-f0-mean records
+
+model-thd: deps gds
+	$(RECORDS) thd
+
+model-gm: deps gds
+	$(RECORDS) gm
+
+model-responses: plot-deps gds
+	status=0; $(RECORDS) responses || status=$$?; \
+	$(PYTHON) tools/plot_phase_error.py $(MODEL_RUN) $(PHASE_PLOT) || status=$$?; exit $$status
+
+model-f0-mean: deps gds
+	$(RECORDS) f0-mean
+
+records: plot-deps gds
+	status=0; $(RECORDS) all || status=$$?; \
+	$(PYTHON) tools/plot_phase_error.py $(MODEL_RUN) $(PHASE_PLOT) || status=$$?; exit $$status
 
 # each block's shortest bench and the five bench at the crossings, outside CI
 crossings: deps
