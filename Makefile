@@ -62,6 +62,31 @@ plots: plot-deps gds
 	signoff sim $(CONFIG) settle --corner tt --out build/plots/settle -j 2
 	$(PYTHON) tools/plot_step.py build/plots/settle/spec/settle/tt doc/range_step.png
 	$(LAYOUT_PYTHON) tools/plot_layout.py $(GDS) doc/core_layout.png
+	signoff sim $(CONFIG) model --corner tt --out build/plots/model -j 2 && $(PYTHON) tools/plot_phase_error.py build/plots/model/spec/model/tt $(PHASE_PLOT)
+
+# records through the real-number model at tt, outside CI; a point that fails is written and fails the target
+RECORDS := $(PYTHON) tools/model_records.py
+MODEL_RUN := build/records/model_tt/spec/model/tt
+PHASE_PLOT := doc/records/phase_error.png
+
+.PHONY: model-thd model-gm model-responses model-f0-mean records
+
+model-thd: deps gds
+	$(RECORDS) thd
+
+model-gm: deps gds
+	$(RECORDS) gm
+
+model-responses: plot-deps gds
+	status=0; $(RECORDS) responses || status=$$?; \
+	$(PYTHON) tools/plot_phase_error.py $(MODEL_RUN) $(PHASE_PLOT) || status=$$?; exit $$status
+
+model-f0-mean: deps gds
+	$(RECORDS) f0-mean
+
+records: plot-deps gds
+	status=0; $(RECORDS) all || status=$$?; \
+	$(PYTHON) tools/plot_phase_error.py $(MODEL_RUN) $(PHASE_PLOT) || status=$$?; exit $$status
 
 # the datasheet's tables of block supply, output DC, overload, input range and follower loop, outside CI
 datasheet-figures: gds
