@@ -177,6 +177,8 @@ def write_parameters(path, params, source):
 
 def build(folder):
     """Builds the model with its testbench under folder and returns the program."""
+    # verilator takes -o inside -Mdir unless the path is absolute
+    folder = os.path.abspath(folder)
     sources = [os.path.join(ROOT, "model", name) for name in ("dido_biquad.sv", "tb_dido_biquad.sv")]
     program = os.path.join(folder, "tb_dido_biquad")
     done = subprocess.run(["verilator", "--binary", "--top-module", "tb_dido_biquad", "-Mdir",
