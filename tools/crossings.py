@@ -10,6 +10,8 @@ import subprocess
 import sys
 import tomllib
 
+from spice import run_figures as read_figures
+
 CONFIG = "tools/crossings.toml"
 LIMITS = "signoff/biquad.limits.toml"
 BUILD = "build/crossings"
@@ -39,7 +41,6 @@ BLOCKS = [
                                "casc_hi_mv", "casc_lo_mv"]),
 ]
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 ROW = re.compile(r"^row ([\w.+-]+), ([^:]+): (.*)$")
 
 
@@ -65,25 +66,6 @@ def row_figures():
         for row in config.get("spec", []):
             figures[row["name"]] = row.get("figure", "")
         path = config.get("include")
-    return figures
-
-
-def read_figures(folder):
-    """Every 'name = number' line that the deck, its post script or a command bench printed, by name."""
-    figures = {}
-    for name in ("run.log", "post.log", "command.log"):
-        path = os.path.join(folder, name)
-        if not os.path.isfile(path):
-            continue
-        with open(path, errors="replace") as handle:
-            for line in handle:
-                match = FIGURE.match(line)
-                if not match:
-                    continue
-                try:
-                    figures.setdefault(match.group(1), []).append(float(match.group(2)))
-                except ValueError:
-                    pass
     return figures
 
 

@@ -12,6 +12,8 @@ import subprocess
 import sys
 import tomllib
 
+from spice import run_figures
+
 CONFIG = "signoff/biquad.toml"
 BUILD = "build/figures"
 TARGET = "doc/records/datasheet_figures.rst"
@@ -23,7 +25,6 @@ BLOCKS = (("bias", "Bias tree (dido_bias)"), ("docf", "Current follower (dido_do
           ("core", "Core (dido_core)"), ("total", "Whole circuit, from vdd"))
 PHOTODIODES = ("1p", "10p")
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^row ([\w.+-]+), ([^:]+): (.*)$")
 SCHEMATIC = re.compile(r"Schematic of ([\w, ]+); runs in")
 
@@ -74,25 +75,9 @@ class Run:
 
 
 def read_cases(folder):
-    cases = {}
     if not os.path.isdir(folder):
-        return cases
-    for case in sorted(os.listdir(folder)):
-        figures = cases.setdefault(case, {})
-        for name in ("run.log", "post.log", "command.log"):
-            path = os.path.join(folder, case, name)
-            if not os.path.isfile(path):
-                continue
-            with open(path, errors="replace") as handle:
-                for line in handle:
-                    match = FIGURE.match(line)
-                    if not match:
-                        continue
-                    try:
-                        figures.setdefault(match.group(1), []).append(float(match.group(2)))
-                    except ValueError:
-                        pass
-    return cases
+        return {}
+    return {case: run_figures(os.path.join(folder, case)) for case in sorted(os.listdir(folder))}
 
 
 def number(value, scale=1.0):

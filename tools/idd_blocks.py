@@ -63,10 +63,9 @@ def main(argv):
         print(__doc__.splitlines()[-1], file=sys.stderr)
         return 2
     try:
-        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-    except KeyError as error:
-        print(f"idd_blocks: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist_path, folder = spice.environment()
+    except spice.SpiceError as error:
+        print(f"idd_blocks: {error}", file=sys.stderr)
         return 2
     try:
         top = probed_top(top_level(ROOT))

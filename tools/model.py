@@ -257,10 +257,9 @@ def main(argv):
         print(__doc__.splitlines()[-1], file=sys.stderr)
         return 2
     try:
-        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist_path, folder = spice.environment()
+    except spice.SpiceError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         blocks = block_figures(header, netlist_path, folder)

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import model  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = model.ROOT
 CONFIG = "signoff/biquad.toml"
@@ -43,8 +44,6 @@ POINTS_PER_DECADE = 10
 
 MEANS_NA = {"hi": (10, 20, 30, 40, 60, 100), "lo": (1, 2, 3, 4, 5, 10)}
 
-# "name = value" lines, and the wider ones that .meas prints
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 ROW = re.compile(r"^row ([\w.+-]+), (.+)$")
 
 
@@ -136,20 +135,8 @@ def scaled(params, r, group, factor):
 
 
 def read_figures(folder):
-    figures = {}
-    for name in ("run.log", "post.log", "command.log"):
-        path = os.path.join(folder, name)
-        if not os.path.isfile(path):
-            continue
-        with open(path, errors="replace") as handle:
-            for line in handle:
-                match = FIGURE.match(line)
-                if match:
-                    try:
-                        figures[match.group(1)] = float(match.group(2))
-                    except ValueError:
-                        pass
-    return figures
+    """The last value printed under each name in a signoff run's logs."""
+    return {name: values[-1] for name, values in spice.run_figures(folder).items()}
 
 
 def number(value, digits=4):

@@ -94,10 +94,9 @@ def main(argv):
         print(__doc__.splitlines()[2], file=sys.stderr)
         return 2
     try:
-        header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-    except KeyError as error:
-        print(f"out_dc: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist_path, folder = spice.environment()
+    except spice.SpiceError as error:
+        print(f"out_dc: {error}", file=sys.stderr)
         return 2
     try:
         deck = build_deck(read_text(argv[0]), header, netlist_path, core_devices(read_text(netlist_path)))

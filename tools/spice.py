@@ -10,6 +10,14 @@ class SpiceError(Exception):
     pass
 
 
+def environment():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_DIR", ".")
+    except KeyError as error:
+        raise SpiceError(f"{error.args[0]} is not set")
+
+
 def run(deck_text, folder, name):
     """Runs the deck as NAME.sp in folder, keeps NAME.log, and returns what ngspice printed."""
     path = os.path.join(folder, name + ".sp")
@@ -35,4 +43,28 @@ def figures(log):
                 continue
             if math.isfinite(value):
                 found[match.group(1)] = value
+    return found
+
+
+# "name = value" lines, and the wider ones that .meas prints ("name = value at= ...")
+RUN_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+RUN_LOGS = ("run.log", "post.log", "command.log")
+
+
+def run_figures(folder):
+    """Every figure that a signoff run's deck, post script or command printed, by name, in print order."""
+    found = {}
+    for name in RUN_LOGS:
+        path = os.path.join(folder, name)
+        if not os.path.isfile(path):
+            continue
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = RUN_FIGURE.match(line)
+                if not match:
+                    continue
+                try:
+                    found.setdefault(match.group(1), []).append(float(match.group(2)))
+                except ValueError:
+                    continue
     return found
