@@ -531,9 +531,7 @@ def record_responses(session, failures):
         "",
         "The follower's pole pair and the output units' poles are fitted at f0/10, f0 and 10 f0, so",
         "above 10 f0 the model extrapolates them, and its two-pole follower cannot lag by more than",
-        "180 degrees. n2's conductance is taken at f0, where the loop units' leads give it most of its",
-        "real part, and the model holds that value down to DC. Well below f0 the model's bp therefore",
-        "lies above the transistors' (rows at f0/100).",
+        "180 degrees.",
         "",
     ]
     largest_rows = []
