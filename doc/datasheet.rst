@@ -438,6 +438,27 @@ Model
 -----
 
 The real-number model (model page) agrees with the extracted transistors on band-pass f0 within
-0.38% at every corner, and gives the records that are too long for the transistors: distortion
-against amplitude, f0 and Q against gm1 and gm2, the five responses over four decades and f0
-against the mean. These records are in doc/records/, each with the run that made it.
+0.38% at every corner. It gives the records that are too long for the transistors, each made by a
+make target at tt and kept in doc/records with the run that made it:
+
+* Band-pass distortion (``make model-thd``). With the tone on a mean equal to its peak, THD
+  reaches 1% at a 36.2 nA peak and 3% at 68.9 nA in the 100 kHz range, and 1% at 3.22 nA and
+  3% at 6.54 nA in the 10 kHz range. At the thd row's own point the model gives 0.70% against
+  the transistors' 0.80%. Both 3% points lie beyond the input range, where the follower's clamp
+  of the transistors, which the model does not hold, sets the limit.
+* f0 and Q against gm1 and gm2 (``make model-gm``). Q follows 1/gm1 at a fixed f0. With gm1 raised
+  by 44% the model's Q is 0.686 against the core bench's 0.697, and f0 moves by 0.16% against
+  0.45%.
+* The five responses from f0/100 to 100 f0 (``make model-responses``). Up to 20 f0 the model's
+  phase errors against D(s) lie within about 5° of the transistors'. The largest band-pass error
+  beyond 2 f0 is −20.7° (model) and −23.2° (transistors) in the 100 kHz range. Towards 100 f0 the
+  transistors lag further than the model, whose poles are fitted up to 10 f0 only.
+* f0 against the mean (``make model-f0-mean``). The model follows the transistors within 0.4% up
+  to 60 nA and 5 nA, and gives slopes of −0.085 %/nA and −1.11 %/nA at the row means against the
+  transistors' −0.079 %/nA and −1.08 %/nA.
+
+.. image:: records/phase_error.png
+   :alt: phase error of each output against D(s) over frequency, model, both ranges
+
+The phase error of each output against D(s) through the model at tt, both ranges
+(tools/plot_phase_error.py, from the model bench's run in ``make plots``).
