@@ -154,11 +154,18 @@ Two commands do all the set-up on a fresh machine and run the work:
     make test     # the core's GDS, the tests of tools/, the kit rules on the GDS, signoff run
                   # on both configurations, then the pending list
 
-Three targets run outside CI:
+These targets run outside CI:
 
-    make plots      # remakes every committed plot, with its own requirements
-    make f0-mean    # f0 against the mean photocurrent at tt, ss_cold and ff_hot
-    make crossings  # the block benches at the crossings, written to doc/crossings.rst
+    make plots              # remakes every committed plot, with its own requirements
+    make f0-mean            # f0 against the mean photocurrent at tt, ss_cold and ff_hot
+    make crossings          # the block benches at the crossings, written to doc/crossings.rst
+    make records            # the records through the model at tt, written to doc/records/
+    make datasheet-figures  # the datasheet's tables of block supply, output DC, overload,
+                            # input range and follower loop, written to doc/records/
+
+`make model CORNER=ss_cold` runs the model bench at one corner: the block bench, the model in
+Verilator and the whole circuit. `make records` runs its four parts one by one as model-thd,
+model-gm, model-responses and model-f0-mean.
 
 `make gds` draws the core into build/gds/dido_core.gds and `make kit-rules` measures LU.b and
 the wide-metal spacing on it. The layout script and the own rule script need Python with the
@@ -175,8 +182,9 @@ and its three planted faults (3.7 min).
 |---|---|
 | cells/ | hand-written SPICE, one block a file: dido_ota1, dido_ota2, dido_core, dido_docf, dido_bias and the top level dido_biquad |
 | layout/ | dido_core.py, the KLayout script that draws the core from the kit's PCells and its schematic |
-| benches/ | ngspice decks of the rows (ac_hi, ac_lo, thd, noise, idd, settle, five, tone, loop, cf_loop), of the project rows (settle_10p, input_range, overload, out_dc, step, f0_mean), block benches (ota, core, docf, bias) and the shared fixture |
+| model/ | the real-number model dido_biquad.sv and its testbench, run in Verilator |
+| benches/ | ngspice decks of the rows (ac_hi, ac_lo, thd, noise, idd, settle, five, tone, loop, cf_loop), of the project rows (settle_10p, input_range, overload, out_dc, step, f0_mean), block benches (ota, core, docf, bias, model_blocks for the model), idd_blocks for the supply of each block, and the shared fixture |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the copies of the locked limits and the pending list |
-| tools/ | measure.py (figures that ngspice alone cannot give), out_dc.py (the output DC bench with probes on whichever core runs), kit_rules.py (LU.b and wide-metal spacing on a GDS), plot_five.py, plot_layout.py and crossings.py with its corners |
+| tools/ | measure.py (figures that ngspice alone cannot give), the command benches out_dc.py, idd_blocks.py and model.py (the model's parameters, build and runs), kit_rules.py (LU.b and wide-metal spacing on a GDS), model_records.py, datasheet_figures.py, crossings.py with its corners, and the plot scripts |
 | tests/ | tests of the tools, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, block figures, the layout, the kit rules script, the crossings and notes on each design failure |
+| doc/ | the datasheet, the design review, block figures, the model, the layout, the kit rules script, the crossings, the records in doc/records/ and notes on each design failure |
