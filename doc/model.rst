@@ -123,15 +123,16 @@ core:
      - 88.04 and 88.22 kHz
      - 8.892 and 8.899 kHz
      - 0.21%
-     - 0.972, 0.964 (model)
+     - 0.972 and 0.987, 0.964 and 0.993
    * - ff_hot
      - 112.70 and 112.85 kHz
      - 10.863 and 10.905 kHz
      - 0.38%
-     - 1.022, 1.000 (model)
+     - 1.022 and 1.047, 1.000 and 1.045
 
-Q is not a row of the model. The model reads it 2% to 4% below the circuit at tt, which the
-records through the model should be read with.
+The same figures came from the CI run's ``signoff run signoff/biquad.toml``. Q is not a row of
+the model. The model reads it 1.5% to 4.3% below the circuit, which the records through the
+model should be read with.
 
 Running
 -------

@@ -173,8 +173,8 @@ the wide-metal spacing on it. The layout script and the own rule script need Pyt
 
 `make bench BENCH=ac_lo CORNER=ss_cold` runs one bench at one corner. Runs are written under
 build/. CI runs .ci/run, which installs the packages and calls `make test`. On a fresh clone with
-an empty HOME it took 8 min 49 s on 2026-12-25, most of it the whole circuit's sign-off (4.5 min)
-and its three planted faults (3.7 min).
+an empty HOME it took 8 min 11 s on 2026-12-25 (on 8 cores), most of it the whole circuit's
+sign-off rows (3.9 min) and its four planted faults (3.1 min).
 
 ## Contents
 
