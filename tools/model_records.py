@@ -256,6 +256,16 @@ def model_f0(session, r):
 MODEL_ERRORS = (RecordError, model.ModelError, measure.MeasureError, OSError)
 
 
+def transistor_input_range(session, failures):
+    """The input range of each range from bench input_range, or none with the failure noted."""
+    try:
+        limits = session.figures("input_range", ["hi_na", "lo_na"])
+    except RecordError as error:
+        failures.append(f"input range: {error}")
+        return {}
+    return {"hi": limits["hi_na"], "lo": limits["lo_na"]}
+
+
 # distortion against amplitude
 
 def record_thd(session, failures):
@@ -271,12 +281,7 @@ def record_thd(session, failures):
         "those rows show only the core's own distortion, and the transistors' follower clamps there.",
         "",
     ]
-    try:
-        limits = session.figures("input_range", ["hi_na", "lo_na"])
-        input_range = {"hi": limits["hi_na"], "lo": limits["lo_na"]}
-    except RecordError as error:
-        failures.append(f"input range: {error}")
-        input_range = {}
+    input_range = transistor_input_range(session, failures)
 
     thresholds = []
     row_point = None
@@ -625,12 +630,7 @@ def record_f0_mean(session, failures):
         "Rows where the two differ by more than 3%, the limit of row model_f0, are marked.",
         "",
     ]
-    try:
-        limits = session.figures("input_range", ["hi_na", "lo_na"])
-        input_range = {"hi": limits["hi_na"], "lo": limits["lo_na"]}
-    except RecordError as error:
-        failures.append(f"input range: {error}")
-        input_range = {}
+    input_range = transistor_input_range(session, failures)
     names = [f"f0_{r}_{mean:g}na_khz" for r in model.RANGES for mean in MEANS_NA[r]]
     names += [f"slope_{r}_pct_per_na" for r in model.RANGES]
     try:
