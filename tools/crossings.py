@@ -6,10 +6,10 @@ Usage: python3 tools/crossings.py [OUTPUT.rst]
 import datetime
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
+from records import commit, list_table, signoff_sim
 from spice import run_figures as read_figures
 
 CONFIG = "tools/crossings.toml"
@@ -72,18 +72,14 @@ def row_figures():
 def simulate(bench, corner):
     out = os.path.join(BUILD, f"{bench}_{corner}")
     # one nominal run: rows with samples are judged at the sign-off corners only
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out, "-j", "2"]
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    with open(f"{out}.log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
+    _, code, stdout, _ = signoff_sim(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"], out)
     rows = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = ROW.match(line)
         if match:
             rows[match.group(1)] = (match.group(2), match.group(3))
     figures = read_figures(os.path.join(out, "spec", bench, corner))
-    return result.returncode, rows, figures
+    return code, rows, figures
 
 
 def shown(values):
@@ -96,21 +92,6 @@ def describe(corner):
     passives = {corner.get(key, "typ") for key in ("res", "cap", "hbt")}
     passive = passives.pop() if len(passives) == 1 else "/".join(corner.get(key, "typ") for key in ("res", "cap", "hbt"))
     return corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} °C", passive
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return (head or "unknown") + (" with uncommitted changes" * bool(dirty))
-
-
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
 
 
 def main(argv):
@@ -174,7 +155,6 @@ def main(argv):
     lines += list_table(["Crossing", "MOS", "Supply", "Temperature", "Resistors, capacitors, HBT"],
                         [[corner["name"], *describe(corner)] for corner in crossings], [14, 8, 10, 12, 20])
     lines += [
-        "",
         "Results",
         "-------",
         "",
@@ -182,7 +162,6 @@ def main(argv):
         "",
     ]
     lines += list_table(["Block", "Crossing", "Key figures", "Rows met", "Status"], table, [10, 8, 50, 18, 14])
-    lines.append("")
 
     with open(target, "w") as handle:
         handle.write("\n".join(lines))

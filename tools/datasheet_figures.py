@@ -8,10 +8,10 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 import tomllib
 
+from records import commit, list_table, signoff_sim
 from spice import run_figures
 
 CONFIG = "signoff/biquad.toml"
@@ -36,15 +36,11 @@ class Run:
         self.bench, self.corner = bench, corner
         self.command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--samples", str(samples)] if samples else [])
         out = os.path.join(BUILD, f"{bench}_{corner}")
-        full = self.command + ["--out", out, "-j", "2"]
-        print(" ".join(full), flush=True)
-        result = subprocess.run(full, capture_output=True, text=True)
-        with open(f"{out}.log", "w") as handle:
-            handle.write(result.stdout + result.stderr)
+        _, code, stdout, _ = signoff_sim(self.command, out)
 
         self.missed = []
         self.schematic = []
-        for line in result.stdout.splitlines():
+        for line in stdout.splitlines():
             match = ROW.match(line)
             if match and not match.group(2).startswith(("met", "measured")):
                 self.missed.append(match.group(1))
@@ -52,7 +48,7 @@ class Run:
             if match:
                 self.schematic = [name.strip() for name in match.group(1).split(",")]
         # signoff sim exits 1 when a row misses, so only an exit that no missed row explains is a failure
-        self.failed = result.returncode != 0 and not (result.returncode == 1 and self.missed)
+        self.failed = code != 0 and not (code == 1 and self.missed)
         self.cases = read_cases(os.path.join(out, "spec", bench))
         self.absent = []
         if not self.cases:
@@ -88,14 +84,6 @@ def number(value, scale=1.0):
     if value == 0:
         return "0"
     return f"{value:.{max(0, 2 - math.floor(math.log10(abs(value))))}f}"
-
-
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def section(title, text, runs, header, rows, widths):
@@ -208,13 +196,6 @@ def loop_table(runs):
     return section("Current follower loop", text, runs,
                    ["Corner", "Range", "Margin, 1 pF (deg)", "Crossover, 1 pF (kHz)",
                     "Margin, 10 pF (deg)", "Crossover, 10 pF (kHz)"], rows, [10, 10, 12, 12, 12, 12])
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return (head or "unknown") + (" with uncommitted changes" * bool(dirty))
 
 
 def main(argv):

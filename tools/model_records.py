@@ -7,7 +7,6 @@ import datetime
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -16,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import model  # noqa: E402
 import spice  # noqa: E402
+from records import commit, list_table, signoff_sim  # noqa: E402
 
 ROOT = model.ROOT
 CONFIG = "signoff/biquad.toml"
@@ -143,14 +143,6 @@ def number(value, digits=4):
     return "" if value is None else f"{value:.{digits}g}"
 
 
-def list_table(header, rows, title=None):
-    lines = [f".. list-table::{' ' + title if title else ''}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}".rstrip())
-        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return lines + [""]
-
-
 # runs
 
 class Session:
@@ -158,31 +150,15 @@ class Session:
 
     def __init__(self):
         self.started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        self.commit = self.revision()
+        self.commit = commit(ROOT)
         self.benches = {}
         self.model_state = None
-
-    @staticmethod
-    def revision():
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-        return (head or "unknown") + (" with uncommitted changes" * bool(dirty))
 
     def simulate(self, bench):
         if bench in self.benches:
             return self.benches[bench]
         out = os.path.join(BUILD, f"{bench}_{CORNER}")
-        command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", out, "-j", "2"]
-        print(" ".join(command), flush=True)
-        try:
-            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-            code, stdout, stderr = done.returncode, done.stdout, done.stderr
-        except OSError as error:
-            code, stdout, stderr = -1, "", f"cannot run signoff: {error}"
-        with open(os.path.join(ROOT, out + ".log"), "w") as handle:
-            handle.write(stdout + stderr)
+        command, code, stdout, stderr = signoff_sim(["signoff", "sim", CONFIG, bench, "--corner", CORNER], out, ROOT)
         folder = os.path.join(ROOT, out, "spec", bench, CORNER)
         rows = [match.groups() for match in map(ROW.match, stdout.splitlines()) if match]
         last = (stderr.strip() or stdout.strip() or "no output").splitlines()[-1]
@@ -322,7 +298,7 @@ def record_thd(session, failures):
                 notes.append(f"failed: {error}")
             rows.append([f"{peak:g}", f"{2 * peak:g}", *cells, ", ".join(notes)])
         lines += list_table(["Tone peak (nA)", "Mean plus peak (nA)", "H2 (%)", "H3 (%)", "THD (%)", "Note"], rows,
-                            f"THD of bp, model, {RANGE_NAMES[r]}, tone at {f0 / 1e3:.4g} kHz (model's Q {q:.3g})")
+                            title=f"THD of bp, model, {RANGE_NAMES[r]}, tone at {f0 / 1e3:.4g} kHz (model's Q {q:.3g})")
         found = [number(crossing(peaks, values, level), 3) or "not reached" for level in THD_LEVELS_PCT]
         thresholds.append([RANGE_NAMES[r], *found, largest_tone])
 
@@ -405,7 +381,7 @@ def record_gm(session, failures):
         ideal = "Ideal Q over nominal" if group == "gm1" else "Ideal f0 and Q over nominal"
         title = "Q against gm1 at a fixed f0, model" if group == "gm1" else "f0 against gm2, model"
         lines += list_table(["Range", f"Scale of {group}", "f0 (kHz)", "f0 over nominal", "Q", "Q over nominal",
-                             ideal], rows, title)
+                             ideal], rows, title=title)
 
     lines += [
         "Against the transistors",
@@ -588,10 +564,10 @@ def record_responses(session, failures):
 
         circuit_text = f", transistors f0 {circuit[0] / 1e3:.4g} kHz and Q {circuit[1]:.3g}" if circuit else ""
         lines += list_table(["f over f0", "Figures", *measure.OUTPUTS], gain_rows,
-                            f"Gain and phase, {RANGE_NAMES[r]} (model f0 {f0 / 1e3:.4g} kHz and Q {q:.3g}"
+                            title=f"Gain and phase, {RANGE_NAMES[r]} (model f0 {f0 / 1e3:.4g} kHz and Q {q:.3g}"
                             f"{circuit_text})")
         lines += list_table(["f over f0", "Figures", *measure.OUTPUTS], error_rows,
-                            f"Phase error against D(s) in degrees, {RANGE_NAMES[r]}")
+                            title=f"Phase error against D(s) in degrees, {RANGE_NAMES[r]}")
 
         for label, sweep_f0, sweep_freq, sweep_errors in (
                 [("model", f0, freq, errors)] + ([("transistors", circuit[0], circuit[2], circuit_errors)]
@@ -673,7 +649,7 @@ def record_f0_mean(session, failures):
     lines += list_table(["Range", "Mean (nA)", "f0, model (kHz)", "Q, model", "f0, transistors (kHz)",
                          "Model against transistors (%)", "Note"], rows)
     lines += list_table(["Range", "Row mean (nA)", "Slope, model (%/nA)", "Slope, transistors (%/nA)"], slopes,
-                        "Slope of f0 at the row mean")
+                        title="Slope of f0 at the row mean")
     if input_range:
         lines += [f"The input range of bench input_range is {input_range['hi']:.4g} nA in the 100 kHz range and "
                   f"{input_range['lo']:.3g} nA in the 10 kHz range.", ""]
