@@ -185,6 +185,6 @@ sign-off rows (3.9 min) and its four planted faults (3.1 min).
 | model/ | the real-number model dido_biquad.sv and its testbench, run in Verilator |
 | benches/ | ngspice decks of the rows (ac_hi, ac_lo, thd, noise, idd, settle, five, tone, loop, cf_loop), of the project rows (settle_10p, input_range, overload, out_dc, step, f0_mean), block benches (ota, core, docf, bias, model_blocks for the model), idd_blocks for the supply of each block, and the shared fixture |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the copies of the locked limits and the pending list |
-| tools/ | measure.py (figures that ngspice alone cannot give), the command benches out_dc.py, idd_blocks.py and model.py (the model's parameters, build and runs), kit_rules.py (LU.b and wide-metal spacing on a GDS), model_records.py, datasheet_figures.py, crossings.py with its corners, and the plot scripts |
+| tools/ | measure.py (figures that ngspice alone cannot give), the command benches out_dc.py, idd_blocks.py and model.py (the model's parameters, build and runs), kit_rules.py (LU.b and wide-metal spacing on a GDS), model_records.py, datasheet_figures.py and crossings.py with its corners, which share records.py, and the plot scripts |
 | tests/ | tests of the tools, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, block figures, the model, the layout, the kit rules script, the crossings, the records in doc/records/ and notes on each design failure |
