@@ -25,9 +25,11 @@ bref supply pin i=100n*(temper+273.15)/300.15
 rref supply pin 1G
 .ends ptat_ref
 
-* the ip with its reference, photodiode and five loads
-.subckt testbed vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap cpd=2p
-xdut vdd 0 iin rng iref lp bp hp br ap dido_biquad
+* the ip with its reference, photodiode and five loads; acl is driven like rng, low unless set
+.subckt testbed vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap cpd=2p acl_level=0
+xdut vdd 0 iin rng iref lp bp hp br ap acl dido_biquad
+vacl acld 0 {acl_level}
+racl acld acl 1k
 xref vaux iref ptat_ref
 xpd vaux iin photodiode cpd={cpd}
 rrng rngd rng 1k

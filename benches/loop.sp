@@ -14,9 +14,10 @@ rrng rngd rng 1k
 
 * the top level with the loop broken between the core's n2 and g2 pins
 xbias vdd 0 iref rng vcm nb1 nb2 nbc pc nc fb dido_bias
-xdocf vdd 0 iin fb n1 br hp ap dido_docf
+xdocf vdd 0 iin fb n1 br hp ap zacl zhalf dido_docf
 xcore vdd 0 n1 n2 g2 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
 vinj g2 n2 dc 0 ac 1
+xacl vdd 0 0 rng iin zacl zhalf nb2 nbc integ integ lp br ap dido_acl
 
 * wire loads of the top level
 xw_n1 n1 0 cparasitic c=20f
@@ -27,6 +28,9 @@ xw_nbc nbc 0 cparasitic c=10f
 xw_pc pc 0 cparasitic c=10f
 xw_nc nc 0 cparasitic c=10f
 xw_fb fb 0 cparasitic c=10f
+xw_iin iin 0 cparasitic c=10f
+xw_zacl zacl 0 cparasitic c=10f
+xw_zhalf zhalf 0 cparasitic c=10f
 
 xl_lp lp vmid s_lp next_stage
 xl_bp bp vmid s_bp next_stage

@@ -15,7 +15,7 @@ rrng rngd rng 1k
 xref vaux iref ptat_ref
 xpd vaux iin photodiode cpd=2p
 ipd vaux iin dc {imean} ac 0
-xdut vdd 0 iin rng iref lp bp hp br ap n1 n2 vcm dido_biquad_open
+xdut vdd 0 iin rng iref lp bp hp br ap 0 n1 n2 vcm dido_biquad_open
 
 en1 n1e 0 vcm 0 1
 vn1 n1 n1e dc 0 ac 0

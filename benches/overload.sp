@@ -15,7 +15,7 @@ ipd vaux iin pwl(0 {imean} {tstep} {imean} {tstep+10n} {imean+istep} {tover} {im
 xref vaux iref ptat_ref
 xpd iin 0 photodiode
 rrng rngd rng 1k
-xdut vdd 0 iin rng iref lp bp hp br ap dido_biquad
+xdut vdd 0 iin rng iref lp bp hp br ap 0 dido_biquad
 
 xl_lp lp vmid s_lp next_stage
 xl_bp bp vmid s_bp next_stage

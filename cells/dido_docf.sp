@@ -17,7 +17,7 @@ xw_gate gate vss cparasitic c=2f
 xw_lead lead vss cparasitic c=2f
 .ends dido_docf_reg
 
-.subckt dido_docf_cg vdd vss iin fb gate zl zbr zhp zap
+.subckt dido_docf_cg vdd vss iin fb gate zl zbr zhp zap zacl zhalf
 
 * fb diode, four bias units
 xfb1 fb fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit, ifb/4 each
@@ -77,6 +77,7 @@ xzl zl sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u
 xzbr zbr sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
 xzhp zhp sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
 xzap zap sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
+xzacl zacl sum vdd vdd sg13_lv_pmos w=0.55u l=2.25u ng=1 as=0.16p ad=0.16p ps=1.68u pd=1.68u $ the canceller's sense at half the diode's width, which keeps its load on the diode small
 
 * bias cancellers
 xczl zllow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, the diode bias
@@ -87,6 +88,8 @@ xczhp zhplow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=
 xczhpcas zhp ncas zhplow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ same device
 xczap zaplow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit
 xczapcas zap ncas zaplow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ same device
+xczacl zhalflow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit for the canceller's reference
+xczaclcas zhalf ncas zhalflow vss sg13_lv_nmos w=0.7u l=3u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u $ same device
 
 * wire loads
 xw_iin iin vss cparasitic c=5f
@@ -97,7 +100,7 @@ xw_ncas ncas vss cparasitic c=10f
 xw_fb fb vss cparasitic c=5f
 .ends dido_docf_cg
 
-.subckt dido_docf vdd vss iin fb zl zbr zhp zap
+.subckt dido_docf vdd vss iin fb zl zbr zhp zap zacl zhalf
 xreg vdd vss iin fb gate dido_docf_reg
-xcg vdd vss iin fb gate zl zbr zhp zap dido_docf_cg
+xcg vdd vss iin fb gate zl zbr zhp zap zacl zhalf dido_docf_cg
 .ends dido_docf

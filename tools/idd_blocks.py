@@ -10,7 +10,7 @@ import spice
 from netlist import NetlistError, expand_deck, read_text, top_level
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BLOCKS = ("bias", "docf", "core")
+BLOCKS = ("bias", "docf", "core", "acl")
 RANGES = ("hi", "lo")
 SUM_TOLERANCE = 0.01
 

@@ -331,8 +331,45 @@ def mean_figures(paths):
     return figures
 
 
+ACL_FILE = re.compile(r"acl_(hi|lo)_([0-9]+(?:\.[0-9]+)?)\.txt")
+ACL_LP_HZ = {"hi": 1e3, "lo": 1e2}
+
+
+def acl_figures(paths):
+    """f0 and Q at each mean of acl_RANGE_MEAN.txt against those at the range's row mean, and the
+    low-pass gain at f0/100 on the largest mean of the 100 kHz range."""
+    points = {}
+    for path in paths:
+        match = ACL_FILE.fullmatch(os.path.basename(path))
+        if not match:
+            raise MeasureError(f"{path}: not named acl_RANGE_MEAN.txt")
+        columns = read_table(path)
+        freq = column(columns, "frequency", path).real
+        f0, q = band_pass_f0_q(freq, column(columns, "s_bp", path))
+        lp = abs(interpolate(freq, column(columns, "s_lp", path), ACL_LP_HZ[match.group(1)]))
+        points.setdefault(match.group(1), {})[float(match.group(2))] = (f0, q, lp)
+    if "hi" not in points:
+        raise MeasureError("no file of the 100 kHz range")
+    figures = {}
+    for name in sorted(points):
+        row_mean = ROW_MEAN_NA[name]
+        if row_mean not in points[name] or len(points[name]) < 2:
+            raise MeasureError(f"{name}: no point at the row mean of {row_mean:g} nA and above it")
+        f0_ref, q_ref, _ = points[name][row_mean]
+        for mean in sorted(points[name]):
+            f0, q, _ = points[name][mean]
+            figures[f"f0_{name}_{mean:g}na_khz".replace(".", "p")] = [f0 / 1e3]
+            if mean == row_mean:
+                continue
+            figures.setdefault(f"f0_{name}_pct", []).append(100.0 * (f0 / f0_ref - 1.0))
+            figures.setdefault(f"q_{name}_delta", []).append(q - q_ref)
+    largest = max(points["hi"])
+    figures["lp_1k_db"] = [20 * math.log10(points["hi"][largest][2])]
+    return figures
+
+
 USAGE = ("usage: measure.py ac FILE | five FILE... | tone ACFILE... TRANFILE... | thd FILE | settle FILE"
-         " | mean FILE...")
+         " | mean FILE... | acl FILE...")
 
 COMMANDS = {
     "ac": lambda args: ac_figures(args[0]),
@@ -341,6 +378,7 @@ COMMANDS = {
     "thd": lambda args: thd_figures(args[0]),
     "settle": lambda args: settle_figures(args[0]),
     "mean": mean_figures,
+    "acl": acl_figures,
 }
 
 
@@ -355,11 +393,14 @@ def main(argv):
     except MeasureError as error:
         print(f"measure {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"measure {argv[0]}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    lines = []
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            if not math.isfinite(value):
+                print(f"measure {argv[0]}: {name} is not finite", file=sys.stderr)
+                return 1
+            lines.append(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 
