@@ -35,12 +35,12 @@ xcint vdd integ cap_cmim w=82u l=82u $ 10 pF
 xoff integ acl vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds the integrator at vdd when off, long for a leak well below the 40 pA it integrates
 
 * control
-* The source resistor sets the gain at the largest mean, 50 kOhm in the 100 kHz range and ten
+* The source resistor sets the gain at the largest mean, 100 kOhm in the 100 kHz range and about twelve
 * times that in the 10 kHz range, so that the servo's unity gain follows f0.
-xradd vdd csrc vss rhigh w=0.5u l=152u $ 450 kOhm
+xradd vdd csrc vss rhigh w=0.5u l=362u $ 1.07 MOhm
 xrsw csrc rngb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ shorts the added resistor in the 100 kHz range
-xrhi csrc cs vss rhigh w=0.5u l=16.9u $ 50 kOhm, 0.1 V at 2 uA
-xpc dn ctl cs vdd sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=24u pd=24u $ thick oxide, off below the pedestal
+xrhi csrc cs vss rhigh w=0.5u l=33.8u $ 100 kOhm, 0.2 V at 2 uA
+xpc dn ctl cs vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.9p ad=2.9p ps=12.58u pd=12.58u $ thin oxide for headroom at 1.08 V, where a thick-oxide device left the integrator at 36 mV; narrow enough to leak 0.5 nA at ff and 70 C
 
 * sink and restoring copies
 * The sink and its mirrors are thick-oxide devices. A low-voltage nmos with its gate at vss leaks
