@@ -3,6 +3,6 @@ dido_biquad small-signal response, 100 kHz range
 .include fixture.sp
 
 * the mean photocurrent carries a 30 nA peak tone
-.param rng_level={vdd} imean=30n
+.param rng_level={vdd} imean=30n pd_cap=2p
 .include ac_sweep.sp
 .end

@@ -1,11 +1,11 @@
-* ac sweep of the five outputs for the ac_hi and ac_lo decks, which set rng_level and imean
+* ac sweep of the five outputs for the ac_hi, ac_lo and ac_hi_10p decks, which set rng_level, imean and pd_cap
 
 vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 vmid vmid 0 {vdd/2}
 vrng rngd 0 {rng_level}
 ipd vaux iin dc {imean} ac 1
-xtb vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap testbed
+xtb vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap testbed cpd={pd_cap}
 
 .control
 save v(s_lp) v(s_bp) v(s_hp) v(s_br) v(s_ap) v(xtb.xdut.n1) v(xtb.xdut.n2) v(xtb.xdut.vcm)

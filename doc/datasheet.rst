@@ -181,6 +181,12 @@ samples.
      - −188.9°
      - −190.7°, not met
      - ac_hi, extracted
+   * - ap phase at f0, 100 kHz range, 10 pF photodiode
+     -
+     - −195.2°
+     - −194.4°
+     - −196.6°
+     - ac_hi_10p, extracted
    * - loop phase margin, 100 kHz and 10 kHz ranges
      - 45° or more
      - 53.1°, 53.4°
@@ -197,8 +203,14 @@ samples.
 Mismatch of the output units is not met. The largest gain error of the five outputs over 30
 samples at tt is 2.42 dB against 1.5 dB (sample 2, 10 samples above, run five with samples,
 extracted). Three attempts on the output units and four on the follower did not bring it within
-the limit (note on gain error under mismatch), and it stands in the pending list with that figure.
-The all-pass phase at f0 is a stretch figure and misses its window by 0.7° at ff_hot.
+the limit (note on gain error under mismatch). The project row that holds it, tf_gain_mismatch,
+is accepted as out of reach within the supply and stands in the pending list with that figure.
+
+The all-pass phase at f0 is a stretch figure. It misses its window by 0.7° at ff_hot, and by
+4.4° to 6.6° at every corner with a 10 pF photodiode. The 10 pF line has no row and comes from
+``signoff sim signoff/biquad.toml ac_hi_10p --corner CORNER --samples 0`` at each corner on
+2026-12-25, with the follower and the bias tree as schematics and the core extracted. The same
+command on bench ac_hi (2 pF) read −189.8°, −189.1° and −191.0° on that day.
 
 .. image:: five_responses.png
    :alt: gain and phase of the five outputs in both ranges
@@ -289,7 +301,8 @@ Photodiode capacitance
 The follower supports photodiodes of 1 pF to 10 pF. Its local loop keeps 57.5° or more of phase
 margin over that range in both ranges at every corner (bench cf_loop, row cf_loop_pm). With 10 pF
 the band-pass settles after the range step in 31.9 us at tt and 36.4 us at ss_cold against 50 us
-(bench settle_10p). A larger photodiode slows the follower further and shifts the all-pass phase.
+(bench settle_10p). A larger photodiode slows the follower further, and a 10 pF photodiode moves
+the all-pass phase at f0 by 5.3° to 5.6° against 2 pF (bench ac_hi_10p, characteristics above).
 
 .. list-table:: Follower loop, bench cf_loop, extracted core
    :header-rows: 1
