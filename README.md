@@ -84,7 +84,7 @@ project's own rows on the repairs of the design review (L1 to L9).
 | overload_pin_100k, overload_pin_10k, vdd less pin (L4) | 0 mV or more | 794, 840 mV | 619, 656 mV | 972, 1040 mV | overload |
 | overload_recovery_100k, overload_recovery_10k (L4) | 1.5 or less | 1.22, 1.22 | 1.25, 1.24 | 1.17, 1.19 | overload |
 | step_peak_up, step_peak_down (L8) | 60 nA or less | 23.6, 38.2 nA | | | step |
-| tf_gain_mismatch, 30 samples (L9) | 1.5 dB or less | 0.73 to 2.42 dB, not met | | | five |
+| tf_gain_mismatch, 30 samples (L9) | 1.5 dB or less | 0.73 to 2.42 dB, not met, accepted as out of reach | | | five |
 
 The drawn core passes the kit's DRC and LVS and its own configuration (`signoff run
 signoff/dido_core.toml`: SIGNOFF PASS). LU.b and the wide-metal spacing rules are measured on its
@@ -109,10 +109,12 @@ output DC, the recovery from overload and each block's supply current. `make cro
 output DC benches at the crossings of the specification's ranges, outside CI, and writes
 doc/crossings.rst.
 
-Every part of the specification is built. signoff/pending holds the one locked row that is not
-met, tf_gain_mismatch, with its best figure and its three recorded attempts, and one finding
-that no row holds: the output DC at zero input spreads over mismatch by about the full scale of
-each range (doc/datasheet.rst, output DC at zero input).
+Every part of the specification is built. signoff/pending holds one row that is not met,
+tf_gain_mismatch, which is the project's own row and not a locked one. It is accepted as out of
+reach within the supply, keeps its limit and its best figure, and carries the records of three
+attempts in its out_of_reach list. The pending list also holds one finding that no row holds: the
+output DC at zero input spreads over mismatch by about the full scale of each range
+(doc/datasheet.rst, output DC at zero input).
 
 ![Five responses at the typical corner](doc/five_responses.png)
 
@@ -183,7 +185,7 @@ sign-off rows (3.9 min) and its four planted faults (3.1 min).
 | cells/ | hand-written SPICE, one block a file: dido_ota1, dido_ota2, dido_core, dido_docf, dido_bias and the top level dido_biquad |
 | layout/ | dido_core.py, the KLayout script that draws the core from the kit's PCells and its schematic |
 | model/ | the real-number model dido_biquad.sv and its testbench, run in Verilator |
-| benches/ | ngspice decks of the rows (ac_hi, ac_lo, thd, noise, idd, settle, five, tone, loop, cf_loop), of the project rows (settle_10p, input_range, overload, out_dc, step, f0_mean), block benches (ota, core, docf, bias, model_blocks for the model), idd_blocks for the supply of each block, and the shared fixture |
+| benches/ | ngspice decks of the rows (ac_hi, ac_lo, thd, noise, idd, settle, five, tone, loop, cf_loop), of the project rows (settle_10p, input_range, overload, out_dc, step, f0_mean), ac_hi_10p for the datasheet's all-pass phase with a 10 pF photodiode, block benches (ota, core, docf, bias, model_blocks for the model), idd_blocks for the supply of each block, and the shared fixture |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the copies of the locked limits and the pending list |
 | tools/ | measure.py (figures that ngspice alone cannot give), the command benches out_dc.py, idd_blocks.py and model.py (the model's parameters, build and runs), kit_rules.py (LU.b and wide-metal spacing on a GDS), model_records.py, datasheet_figures.py and crossings.py with its corners, which share records.py, and the plot scripts |
 | tests/ | tests of the tools, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
