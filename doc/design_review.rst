@@ -207,8 +207,8 @@ The core is drawn by the layout script (see the layout page), passes the kit's D
 own configuration (``signoff run signoff/dido_core.toml``: SIGNOFF PASS on 2026-12-25, with
 core_f0_100k met at the three corners), and its extracted netlist runs in every deck of the whole
 circuit. The whole sign-off run on the extracted core (``signoff run signoff/biquad.toml``,
-2026-12-25) meets every locked row except model_f0, which is not built, and tf_gain_mismatch
-(2.42 dB at sample 2, 10 of 30 above 1.5 dB), which stays in the pending list. The stretch row
+2026-12-25) meets every locked row except model_f0, which is not built. The project row
+tf_gain_mismatch reads 2.42 dB at sample 2 (10 of 30 above 1.5 dB) and stays in the pending list. The stretch row
 ap_phase_f0 reads −190.7° at ff_hot, 0.7° past its window (−190.1° on the schematic).
 
 L6 holds as planned. The loop bench breaks the loop between n2 and g2 on the extracted core, and
@@ -250,3 +250,121 @@ project's output DC rows, taken for L3, hold the nominal circuit only and are me
 made, since a shared pair would bring back the lag of L9's loop units into the outputs. The
 datasheet states the spread and asks the next stage to block or cancel DC, and the pending list
 carries the finding.
+
+Review of the built specification
+---------------------------------
+
+The review of the second and third landings ran the CI of the landed circuit on a fresh clone and
+its own benches on the top level's ports at the three corners and the crossings. L1 to L8 hold
+there. It found four further faults (M1 to M4). The present results of M1 and M2 are from the
+sign-off run of 2026-12-25 and the datasheet's run of bench out_dc with 30 samples, both with the
+extracted core, and M4's from ``signoff sim signoff/biquad.toml ac_hi_10p --corner CORNER
+--samples 0`` at tt, ss_cold and ff_hot on 2026-12-25, with the follower and the bias tree as
+schematics and the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 30 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, present result
+   * - M1
+     - function under mismatch
+     - out_dc with 30 samples at tt, extracted core. lp's DC at zero input spreads with a standard deviation of 17.4 nA in the 100 kHz range (−30.4 to 35.9 nA) and 1.98 nA in the 10 kHz range, and ap reaches 36.8 nA, of the order of each range's full scale. lp carries the offsets of four units, each a pair offset, a copy error and a tail-cell error.
+     - Larger pairs, whose gate capacitance goes into C1 and C2, and larger tail cells, which cost neither supply nor a signal pole, with f0 and Q centred again. This is the plan's step 5.
+     - Project rows on the standard deviation of every output's DC at zero input over 30 samples at tt, both ranges, with the budget of P4. Not yet built, and the finding stands in the pending list. Present: 17.4 nA (lp) and 17.2 nA (ap) in the 100 kHz range, 1.98 nA (lp) in the 10 kHz range.
+   * - M2
+     - function under mismatch
+     - tf_gain over 30 samples at tt reads 2.42 dB (ap at f0, 10 kHz range) with 10 of 30 above 1.5 dB. An ideal follower still leaves 2.1 to 2.3 dB, and halving the output units' error at the same pole costs four times their current, beyond the 0.23 uA left below the supply limit.
+     - Accepted as out of reach within the supply. The row keeps its 1.5 dB limit, carries the records of three attempts in its out_of_reach list (note on gain error under mismatch) and stays in the pending list, printed unmet with its best figure.
+     - Project row tf_gain_mismatch. Not met: 2.42 dB at tt, sample 2.
+   * - M3
+     - record
+     - The README called tf_gain_mismatch a locked row, while it is a row of the project's own.
+     - The README says that it is the project's own row and not a locked one.
+     - the README. Corrected.
+   * - M4
+     - stretch
+     - ap_phase_f0 reads −190.7° at ff_hot, and −193° to −195° with a 10 pF photodiode at every corner (a bench of the review's own, on the schematic).
+     - None required. The datasheet gives the 10 pF figure beside the 2 pF one.
+     - Bench ac_hi_10p, which has no row, in the datasheet's characteristics. −195.2°, −194.4° and −196.6° at tt, ss_cold and ff_hot. Bench ac_hi read −189.8°, −189.1° and −191.0° with the same command on the same day.
+
+Review of the plan of steps 5 to 8
+----------------------------------
+
+A reading of the specification, the plan's steps 5 to 8, the datasheet and the netlists changed
+the plan in five places without easing any requirement. The canceller's pedestal (P1) comes with
+the canceller and its own row. No step that takes the others is built yet, so none has a present
+result beyond the figures that the findings rest on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 30 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, present result
+   * - P2
+     - function
+     - Q codes of 4 move by Q/(1 − 2Qθ) with the loop units' residual phase, which does not scale with nb1. From the 30-sample Q ranges at Q = 1, Q = 4 lands near 4.6 to 4.9 at ff_hot (+15 to +22%), and Q = 2 near 2.34 on the worst sample. The 0.707 code raises the nb1 line by 41%, about 0.8 uA.
+     - Codes 1, 2, 1.41 and 0.707 only, each with its own damping correction where needed. The 0.707 code's supply is a datasheet figure of its own.
+     - Not yet covered. The plan's step 6 takes it, with Q within ±15% of each code at three corners with 30 samples and the 0.707 code's supply in the datasheet.
+   * - P3
+     - function
+     - One static trim code cannot centre both ranges. The ratio of the ranges' f0 is 0.991 at ss_cold and 1.035 at ff_hot, so at ff_hot the windows of scale that each range needs overlap by 0.6%, and 3% steps leave one range at −4.0% or +2.7%.
+     - A code for each range (fh[4:0] and fl[4:0]) in steps of about 2%, applied by rng. The search judges both ranges with the pin state that the chip holds, and the supply at the searched codes.
+     - Not yet covered. The plan's step 6 takes it, with the trim search's rows on trimmed f0 in both ranges and on the supply at the searched codes.
+   * - P4
+     - estimate
+     - With pairs of any size, lp keeps a standard deviation of about 12 to 13 nA from its copies (6 to 8 nA) and the tail cells against the pair tails (about 4 nA each, estimated), twice the first budget of 6 nA.
+     - Tail cells enlarged as well, a budget of 10 nA and 1 nA, and the floor given term by term in a design note.
+     - Not yet covered. The plan's step 5 takes it with the rows of M1. Present: 17.4 nA and 1.98 nA on lp (datasheet, output DC at zero input).
+   * - P5
+     - function
+     - In the fourth-order channel the first band-pass carries no mean and its DC spreads (−19.4 nA at the worst of 30 against −18.75 nA of room), so it clips at the second follower even without signal, an estimated 7% THD at full scale.
+     - A range-scaled pedestal of about one sink unit into the second follower, removed again by matched units at the second stage's n1 and at its direct copies.
+     - Not yet covered. The plan's step 8 takes it with the channel's own rows.
+
+Reading of the drawn core
+-------------------------
+
+A reading of the layout script, the built GDS and the extraction (capacitance only) checked the place
+of each of the 113 devices and found the pairs, dummies, cross-quads and output arrays drawn as planned.
+It found four faults of routing and placement. The coupling figures of Y2 and Y4 were read again
+from the extracted netlist of the core on 2026-12-25 and agree. Every fix lies in the layout
+script, so each finding waits for the redraw of the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 30 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, present result
+   * - Y1
+     - function under mismatch
+     - Metal4 routes placed at the median of each net's terminals cross the gates of matched devices on one side only: 10% of the gate of each loop diode copied into n1 (xota1.xddb, xota2.xdlb) while their copies are bare, 13 to 14% of one finger of xsbr, xsap1, xdoa and xota2.xslp2, and 18% of one B finger of xota2.xpo. The kit's models carry no threshold shift from metal over a gate, so no mismatch sample shows it, and in weak inversion 1 mV is about 3% of a unit's current.
+     - Routes skip the spans of matched gates (a 0.2 um route fits between devices), or identical metal covers every finger of a group.
+     - Not yet covered, and no simulation with the kit's models can show it. The redraw of the core takes it.
+   * - Y2
+     - function
+     - n1's Metal3 track runs 147 um to OTA2's loop sink, placed after the output sinks, 0.3 um from hp, ap, bp and br: 5.14 fF to hp (0.11% of C1) and 2.52 fF to ap, and vcm 5.93 fF to ap. Each output carries a flat leak of Cc/C1 of the input above f0 (hp −59 dB), and a pin that leaves its hold puts Cc/C1 of its swing onto n1.
+     - The n1 and n2 sinks are placed right after the pairs and the output sinks after them, with a vss track between the high-impedance tracks and the outputs.
+     - Not yet covered. The redraw of the core takes it, with the coupling read again from the extraction. Present: 5.14 fF from n1 to hp, 2.52 fF from n1 to ap, 5.93 fF from vcm to ap.
+   * - Y3
+     - function
+     - xota1.xilead has its bottom plate on n2 (about 6.7 fF of Metal5 to substrate, estimated), no substrate tie lies within 63 um of the capacitors, with the wells of the PMOS rows between, and the top plates of C1 and C2 are open to TopMetal2.
+     - The bottom plate of xilead on dib, a strip of substrate ties between the upper PMOS row and the capacitors, and TopMetal2 kept off the capacitors.
+     - Not yet covered. The redraw of the core takes it.
+   * - Y4
+     - function, misleading figure
+     - At the capacitor channel n1, ddb, dib, vss, g2, dlb and n2 run 0.3 um apart over about 100 um: n1 to ddb 15.6 fF, g2 to dlb 15.4 fF, n2 to dlb 13.0 fF. The lead capacitors grow by 8 to 9%, 13 fF of OTA2's lead lands on n2 instead of g2, so the loop bench leaves that path unbroken, and C1 and C2 give up 110 fF as if all of it went to ground, while only 29 fF of n1's 109 fF does.
+     - Each lead net comes down beside its own capacitor tab, with a vss or free track on both sides of n1, g2 and n2.
+     - Not yet covered. The redraw of the core takes it, with loop_pm_100k and loop_pm_10k run again on the redrawn core. Present: 15.6 fF, 15.4 fF and 13.0 fF, and 29 fF of n1's 109 fF to vss.
