@@ -16,9 +16,9 @@ racl acld acl 1k
 
 * the top level with the servo broken between the canceller's integ and ctl pins
 xbias vdd 0 iref rng vcm nb1 nb2 nbc pc nc fb dido_bias
-xdocf vdd 0 iin fb n1 br hp ap zacl zhalf dido_docf
+xdocf vdd 0 iin fb n1 br hp ap zacl zhalf zovl dido_docf
 xcore vdd 0 n1 n2 n2 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
-xacl vdd 0 acl rng iin zacl zhalf nb2 nbc integ ctl lp br ap dido_acl
+xacl vdd 0 acl rng iin zacl zhalf zovl nb2 nbc integ ctl lp br ap dido_acl
 vinj ctl integ dc 0 ac 1
 
 * wire loads of the top level
@@ -74,7 +74,7 @@ foreach high 1 0
   meas ac phase_u find phase at=$&fu
   let pm = 180 + phase_u
   let fu_hz = fu
-  echo "fu_{$point}_hz = $&fu_hz"
+  echo "fu_{$range}_hz = $&fu_hz"
   echo "pm_deg = $&pm"
   end
 end

@@ -17,9 +17,9 @@ xbias vdd 0 iref rng vcm nb1 nb2 nbc pc nc fb dido_bias
 xreg vdd 0 iin fb amp dido_docf_reg
 vinj gate amp dc 0 ac 1
 iinj 0 gate dc 0 ac 0
-xcg vdd 0 iin fb gate n1 br hp ap zacl zhalf dido_docf_cg
+xcg vdd 0 iin fb gate n1 br hp ap zacl zhalf zovl dido_docf_cg
 xcore vdd 0 n1 n2 n2 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
-xacl vdd 0 0 rng iin zacl zhalf nb2 nbc integ integ lp br ap dido_acl
+xacl vdd 0 0 rng iin zacl zhalf zovl nb2 nbc integ integ lp br ap dido_acl
 
 xl_lp lp vmid s_lp next_stage
 xl_bp bp vmid s_bp next_stage

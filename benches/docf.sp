@@ -13,7 +13,7 @@ ipdh pvh pdh dc 30n ac 1
 cpdh pvh pdh 2p
 rpdh pvh pdh 1g
 vsenh pdh inh 0
-xhi vddh 0 inh fbh zlh brh hph aph zaclh zhalfh dido_docf
+xhi vddh 0 inh fbh zlh brh hph aph zaclh zhalfh zovlh dido_docf
 vzlhi zlh 0 0.57
 vbrhi brh 0 {vdd/2}
 vhphi hph 0 {vdd/2}
@@ -27,7 +27,7 @@ ipdl pvl pdl dc 3n ac 1
 cpdl pvl pdl 2p
 rpdl pvl pdl 1g
 vsenl pdl inl 0
-xlo vddl 0 inl fbl zll brl hpl apl zacll zhalfl dido_docf
+xlo vddl 0 inl fbl zll brl hpl apl zacll zhalfl zovll dido_docf
 vzllo zll 0 0.57
 vbrlo brl 0 {vdd/2}
 vhplo hpl 0 {vdd/2}
@@ -47,7 +47,7 @@ rpdhi1p vddb inhi1p 1g
 xreghi1p vddb 0 inhi1p fbhi1p reghi1p dido_docf_reg
 vinjhi1p drivehi1p reghi1p dc 0 ac 1
 iinjhi1p 0 drivehi1p dc 0 ac 0
-xcghi1p vddb 0 inhi1p fbhi1p drivehi1p hold mid mid mid zaclhi1p zhalfhi1p dido_docf_cg
+xcghi1p vddb 0 inhi1p fbhi1p drivehi1p hold mid mid mid zaclhi1p zhalfhi1p zovlhi1p dido_docf_cg
 
 ifbhi10p fbhi10p 0 dc 300n
 ipdhi10p vddb inhi10p dc 30n
@@ -56,7 +56,7 @@ rpdhi10p vddb inhi10p 1g
 xreghi10p vddb 0 inhi10p fbhi10p reghi10p dido_docf_reg
 vinjhi10p drivehi10p reghi10p dc 0 ac 1
 iinjhi10p 0 drivehi10p dc 0 ac 0
-xcghi10p vddb 0 inhi10p fbhi10p drivehi10p hold mid mid mid zaclhi10p zhalfhi10p dido_docf_cg
+xcghi10p vddb 0 inhi10p fbhi10p drivehi10p hold mid mid mid zaclhi10p zhalfhi10p zovlhi10p dido_docf_cg
 
 ifblo1p fblo1p 0 dc 30n
 ipdlo1p vddb inlo1p dc 3n
@@ -65,7 +65,7 @@ rpdlo1p vddb inlo1p 1g
 xreglo1p vddb 0 inlo1p fblo1p reglo1p dido_docf_reg
 vinjlo1p drivelo1p reglo1p dc 0 ac 1
 iinjlo1p 0 drivelo1p dc 0 ac 0
-xcglo1p vddb 0 inlo1p fblo1p drivelo1p hold mid mid mid zacllo1p zhalflo1p dido_docf_cg
+xcglo1p vddb 0 inlo1p fblo1p drivelo1p hold mid mid mid zacllo1p zhalflo1p zovllo1p dido_docf_cg
 
 ifblo10p fblo10p 0 dc 30n
 ipdlo10p vddb inlo10p dc 3n
@@ -74,7 +74,7 @@ rpdlo10p vddb inlo10p 1g
 xreglo10p vddb 0 inlo10p fblo10p reglo10p dido_docf_reg
 vinjlo10p drivelo10p reglo10p dc 0 ac 1
 iinjlo10p 0 drivelo10p dc 0 ac 0
-xcglo10p vddb 0 inlo10p fblo10p drivelo10p hold mid mid mid zacllo10p zhalflo10p dido_docf_cg
+xcglo10p vddb 0 inlo10p fblo10p drivelo10p hold mid mid mid zacllo10p zhalflo10p zovllo10p dido_docf_cg
 
 .control
 op

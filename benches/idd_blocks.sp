@@ -9,9 +9,9 @@ vrng rngd 0 {vdd}
 ipd vaux iin dc 30n
 xtb vdd vaux vmid rngd iin s_lp s_bp s_hp s_br s_ap testbed
 
-* vprobe_bias, vprobe_docf and vprobe_core are put into the top level by tools/idd_blocks.py
+* vprobe_bias, vprobe_docf, vprobe_core and vprobe_acl are put into the top level by tools/idd_blocks.py
 .control
-save i(vdd) i(v.xtb.xdut.vprobe_bias) i(v.xtb.xdut.vprobe_docf) i(v.xtb.xdut.vprobe_core)
+save i(vdd) i(v.xtb.xdut.vprobe_bias) i(v.xtb.xdut.vprobe_docf) i(v.xtb.xdut.vprobe_core) i(v.xtb.xdut.vprobe_acl)
 foreach high 1 0
   set range = hi
   set step = 1u
@@ -30,14 +30,17 @@ foreach high 1 0
   meas tran bias avg i(v.xtb.xdut.vprobe_bias) from=$&from to=$stop
   meas tran docf avg i(v.xtb.xdut.vprobe_docf) from=$&from to=$stop
   meas tran core avg i(v.xtb.xdut.vprobe_core) from=$&from to=$stop
+  meas tran acl avg i(v.xtb.xdut.vprobe_acl) from=$&from to=$stop
   let total_ua = -1e6*total
   let bias_ua = 1e6*bias
   let docf_ua = 1e6*docf
   let core_ua = 1e6*core
+  let acl_ua = 1e6*acl
   echo "total_{$range}_ua = $&total_ua"
   echo "bias_{$range}_ua = $&bias_ua"
   echo "docf_{$range}_ua = $&docf_ua"
   echo "core_{$range}_ua = $&core_ua"
+  echo "acl_{$range}_ua = $&acl_ua"
 end
 .endc
 .end

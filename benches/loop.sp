@@ -14,10 +14,10 @@ rrng rngd rng 1k
 
 * the top level with the loop broken between the core's n2 and g2 pins
 xbias vdd 0 iref rng vcm nb1 nb2 nbc pc nc fb dido_bias
-xdocf vdd 0 iin fb n1 br hp ap zacl zhalf dido_docf
+xdocf vdd 0 iin fb n1 br hp ap zacl zhalf zovl dido_docf
 xcore vdd 0 n1 n2 g2 vcm nb1 nb2 nbc pc nc lp bp br hp ap dido_core
 vinj g2 n2 dc 0 ac 1
-xacl vdd 0 0 rng iin zacl zhalf nb2 nbc integ integ lp br ap dido_acl
+xacl vdd 0 0 rng iin zacl zhalf zovl nb2 nbc integ integ lp br ap dido_acl
 
 * wire loads of the top level
 xw_n1 n1 0 cparasitic c=20f

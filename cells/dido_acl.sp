@@ -1,6 +1,6 @@
 * dido_acl
 
-.subckt dido_acl vdd vss acl rng iin zacl zhalf nb2 nbc integ ctl lp br ap
+.subckt dido_acl vdd vss acl rng iin zacl zhalf zovl nb2 nbc integ ctl lp br ap
 
 * enable and range
 xinvap aclb acl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ logic inverter
@@ -28,6 +28,25 @@ xpy integ ref vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 xrefsw zhalf aclb ref vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch
 xpedtc zhalf nbc pedt vss sg13_lv_nmos w=0.39u l=1u ng=1 as=0.113p ad=0.113p ps=1.36u pd=1.36u $ tail cascode at a fifth
 xpedtu pedt nb2 vss vss sg13_lv_nmos w=0.78u l=16u ng=1 as=0.226p ad=0.226p ps=2.14u pd=2.14u $ tail unit at a fifth
+
+* overload
+* While a light step overloads the follower, its clamp takes the excess and the sense copy sits
+* at the follower's limit, so the integrator would slew on a hundredth of the follower's headroom
+* and take several milliseconds. The clamp's twin feeds a diode, whose copy at a third outruns half
+* the reference current once the excess passes about 0.2 uA (20 nA in the 10 kHz range). The
+* detector's node then falls and a fifth of an OTA2 tail discharges the integrator through a
+* thick-oxide switch. That current follows the range and bounds the overshoot once the sink has
+* caught up. In normal operation the twin is off, the copy only leaks, and the switch is off.
+xovsw zovl acl ovl vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch
+xdo ovl ovl vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ low vgs, below the pin less the twin's drop
+xnb ovla ovl vss vss sg13_lv_nmos w=0.4u l=5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ a third of the diode, long against its leak at ff and 70 C
+xpa ovla ref vdd vdd sg13_hv_pmos w=100u l=4u ng=50 as=14.5p ad=14.5p ps=129u pd=129u $ half the reference, 26 nA and 2.6 nA
+xcovl ovla vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, a slow edge; without it the inverter chattered as the overload ended and the transient stopped
+xovip ovlb ovla vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ logic inverter
+xovin ovlb ovla vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ logic inverter
+xdump integ ovlb dumpc vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, thick oxide for no leak into the integrator
+xdumptc dumpc nbc dumpt vss sg13_lv_nmos w=0.39u l=1u ng=1 as=0.113p ad=0.113p ps=1.36u pd=1.36u $ tail cascode at a fifth
+xdumptu dumpt nb2 vss vss sg13_lv_nmos w=0.78u l=16u ng=1 as=0.226p ad=0.226p ps=2.14u pd=2.14u $ tail unit at a fifth, 3.6 V/ms on the integrator in the 100 kHz range
 
 * integrator
 * The capacitor sits on vdd, so that the control device starts off at power-up.

@@ -17,7 +17,7 @@ xw_gate gate vss cparasitic c=2f
 xw_lead lead vss cparasitic c=2f
 .ends dido_docf_reg
 
-.subckt dido_docf_cg vdd vss iin fb gate zl zbr zhp zap zacl zhalf
+.subckt dido_docf_cg vdd vss iin fb gate zl zbr zhp zap zacl zhalf zovl
 
 * fb diode, four bias units
 xfb1 fb fb vdd vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ bias unit, ifb/4 each
@@ -56,6 +56,7 @@ xcg turn gate iin vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=
 * excess to ground, so the pin stays within about 0.15 V of regulation. It is off by the
 * common-gate device's vgs in normal operation. Its well sits on the pin to avoid body effect.
 xclamp vss gate iin iin sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 300 nA near threshold
+xclampc zovl gate iin iin sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ the clamp's twin for the canceller's overload detector, off and open with acl low
 
 * first mirror
 xturn turn turn vdd vdd sg13_lv_pmos w=3.5u l=1.45u ng=1 as=1.02p ad=1.02p ps=6.58u pd=6.58u $ output diode's density at zero input, so the copy's vds equals the diode's
@@ -100,7 +101,7 @@ xw_ncas ncas vss cparasitic c=10f
 xw_fb fb vss cparasitic c=5f
 .ends dido_docf_cg
 
-.subckt dido_docf vdd vss iin fb zl zbr zhp zap zacl zhalf
+.subckt dido_docf vdd vss iin fb zl zbr zhp zap zacl zhalf zovl
 xreg vdd vss iin fb gate dido_docf_reg
-xcg vdd vss iin fb gate zl zbr zhp zap zacl zhalf dido_docf_cg
+xcg vdd vss iin fb gate zl zbr zhp zap zacl zhalf zovl dido_docf_cg
 .ends dido_docf

@@ -372,6 +372,88 @@ def test_mean_file_with_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
     assert " = " not in capsys.readouterr().out
 
 
+def test_canceller_means_are_named_apart_and_give_no_slope(tmp_path):
+    paths = write_means(tmp_path, "hi", 97e3, 0.3, (10, 20, 30, 40, 100), 30)
+    freq = sweep(10, 1e7)
+    for mean, f0 in ((30, 96e3), (2000, 95e3)):
+        path = tmp_path / f"f0_acl_hi_{mean}.txt"
+        write_table(path, {"frequency": freq, "v(s_bp)": measure.ideal("bp", freq, f0, Q)})
+        paths.append(str(path))
+    figures = measure.mean_figures(paths)
+    assert figures["f0_acl_hi_2000na_khz"] == pytest.approx(95, rel=2e-4)
+    assert figures["f0_acl_hi_30na_khz"] == pytest.approx(96, rel=2e-4)
+    assert figures["f0_hi_30na_khz"] == pytest.approx(97, rel=2e-4)
+    assert "slope_acl_hi_pct_per_na" not in figures
+
+
+# the canceller's f0, Q and low-pass gain against the row mean
+
+def write_acl(folder, name, mean, f0, q, lp_gain=1.0):
+    freq = sweep(10, 1e7)
+    path = os.path.join(folder, f"acl_{name}_{mean:g}.txt")
+    write_table(path, {"frequency": freq, "v(s_bp)": measure.ideal("bp", freq, f0, q),
+                       "v(s_lp)": lp_gain * measure.ideal("lp", freq, f0, q)})
+    return path
+
+
+def test_canceller_shifts_have_their_size_and_sign(tmp_path):
+    paths = [write_acl(tmp_path, "hi", 2000, 96.04e3, 0.95, lp_gain=0.9),
+             write_acl(tmp_path, "hi", 30, 98e3, 1.0),
+             write_acl(tmp_path, "hi", 300, 99.96e3, 1.03),
+             write_acl(tmp_path, "lo", 3, 9.8e3, 1.0),
+             write_acl(tmp_path, "lo", 200, 9.7e3, 1.01)]
+    figures = measure.acl_figures(paths)
+    assert sorted(figures["f0_hi_pct"]) == pytest.approx([-2.0, 2.0], abs=0.02)
+    assert sorted(figures["q_hi_delta"]) == pytest.approx([-0.05, 0.03], abs=2e-3)
+    assert figures["f0_lo_pct"] == pytest.approx([100 * (9.7 / 9.8 - 1)], abs=0.02)
+    assert figures["lp_1k_db"] == pytest.approx([20 * math.log10(0.9)], abs=0.01)
+
+
+def test_canceller_needs_its_row_mean_and_the_100k_range(tmp_path):
+    with pytest.raises(measure.MeasureError, match="row mean"):
+        measure.acl_figures([write_acl(tmp_path, "hi", 300, 98e3, 1.0), write_acl(tmp_path, "hi", 2000, 98e3, 1.0)])
+    with pytest.raises(measure.MeasureError, match="100 kHz"):
+        measure.acl_figures([write_acl(tmp_path, "lo", 3, 9.8e3, 1.0), write_acl(tmp_path, "lo", 30, 9.8e3, 1.0)])
+    with pytest.raises(measure.MeasureError, match="not named"):
+        measure.acl_figures([str(tmp_path / "acl_hi.txt")])
+
+
+# start-up against the settled record
+
+def write_tone(path, amplitude, freq=1e5, periods=20, per_period=200):
+    time = np.arange(periods * per_period) / (freq * per_period)
+    write_table(path, {"time": time, "v(s_bp)": amplitude * np.sin(2 * math.pi * freq * time),
+                       "ftone": np.full(len(time), freq)})
+    return str(path)
+
+
+def test_start_error_has_its_size_and_sign_in_each_pair(tmp_path):
+    paths = [write_tone(tmp_path / "start_hi_0.txt", 30e-9), write_tone(tmp_path / "start_hi_1.txt", 29.1e-9),
+             write_tone(tmp_path / "start_lo_0.txt", 3e-9, 1e4), write_tone(tmp_path / "start_lo_1.txt", 3.09e-9, 1e4)]
+    assert measure.start_figures(paths)["err_pct"] == pytest.approx([-3.0, 3.0], abs=1e-6)
+    swapped = [paths[1], paths[0]]
+    assert measure.start_figures(swapped)["err_pct"][0] == pytest.approx(100 * (30 / 29.1 - 1), abs=1e-6)
+
+
+def test_start_needs_pairs_and_a_tone(tmp_path):
+    one = write_tone(tmp_path / "start_hi_0.txt", 30e-9)
+    with pytest.raises(measure.MeasureError, match="pair|settled"):
+        measure.start_figures([one])
+    silent = write_tone(tmp_path / "start_hi_1.txt", 0.0)
+    with pytest.raises(measure.MeasureError, match="no tone"):
+        measure.start_figures([silent, one])
+
+
+def test_settle_names_each_range(tmp_path):
+    freq = 1e5
+    time = np.arange(30 * 200) / (freq * 200)
+    for name in ("settle_hi.txt", "settle.txt"):
+        write_table(tmp_path / name, {"time": time, "v(s_bp)": np.sin(2 * math.pi * freq * time),
+                                      "tstep": np.full(len(time), 5 / freq), "ftone": np.full(len(time), freq)})
+    figures = measure.settle_figures([str(tmp_path / "settle_hi.txt"), str(tmp_path / "settle.txt")])
+    assert set(figures) == {"bp_hi_us", "bp_us"}
+
+
 # broken inputs
 
 @pytest.mark.parametrize("command, name", [
@@ -384,6 +466,8 @@ def test_mean_file_with_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
     ("tone", "short_ac.txt"),
     ("mean", "short_ac.txt"),
     ("mean", "f0_mean_lo_3.txt"),
+    ("acl", "short_ac.txt"),
+    ("start", "empty_tran.txt"),
 ])
 def test_missing_or_garbled_input_fails(command, name, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", CASES)

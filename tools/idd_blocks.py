@@ -1,6 +1,6 @@
 """Supply current of each block of the whole circuit, from probes on the blocks' own supply pins.
 
-usage: idd_blocks.py DECK   (a command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
+usage: idd_blocks.py DECK [FIGURE...]   (a command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
 """
 
 import os
@@ -44,6 +44,15 @@ def probed_top(top_text):
     return "\n".join(lines)
 
 
+def named_figures(log, names):
+    """The figures that a deck of its own prints, each of which must be there."""
+    found = spice.figures(log)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("no figure " + ", ".join(missing))
+    return {name: found[name] for name in names}
+
+
 def read_figures(log):
     found = spice.figures(log)
     wanted = [f"{name}_{r}_ua" for r in RANGES for name in BLOCKS + ("total",)]
@@ -59,7 +68,7 @@ def read_figures(log):
 
 
 def main(argv):
-    if len(argv) != 1:
+    if not argv:
         print(__doc__.splitlines()[-1], file=sys.stderr)
         return 2
     try:
@@ -70,7 +79,8 @@ def main(argv):
     try:
         top = probed_top(top_level(ROOT))
         deck = expand_deck(read_text(argv[0]), header, netlist_path, ROOT, top)
-        figures = read_figures(spice.run("\n".join(deck) + "\n", folder, "idd_blocks"))
+        log = spice.run("\n".join(deck) + "\n", folder, "idd_blocks")
+        figures = named_figures(log, argv[1:]) if argv[1:] else read_figures(log)
     except (BenchError, NetlistError, spice.SpiceError) as error:
         print(f"idd_blocks: {error}", file=sys.stderr)
         return 1

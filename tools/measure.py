@@ -11,7 +11,7 @@ OUTPUTS = ("lp", "bp", "hp", "br", "ap")
 RATIOS = (0.25, 0.5, 1.0, 2.0)
 MIN_IDEAL_GAIN = 0.3
 ROW_MEAN_NA = {"hi": 30.0, "lo": 3.0}
-MEAN_FILE = re.compile(r"f0_mean_(hi|lo)_([0-9]+(?:\.[0-9]+)?)\.txt")
+MEAN_FILE = re.compile(r"f0_(mean|acl)_(hi|lo)_([0-9]+(?:\.[0-9]+)?)\.txt")
 
 
 class MeasureError(Exception):
@@ -252,11 +252,15 @@ def thd_percent(time, signal, freq, periods, harmonics=10):
     return 100.0 * math.sqrt(rest) / fundamental
 
 
-def thd_figures(path, periods=5):
-    record = read_table(path)
-    freq = float(column(record, "ftone", path)[0])
-    return {"bp_pct": thd_percent(column(record, "time", path), column(record, "s_bp", path),
-                                  freq, periods)}
+def thd_figures(paths, periods=5):
+    """Band-pass THD of each file, printed under one name."""
+    values = []
+    for path in paths:
+        record = read_table(path)
+        freq = float(column(record, "ftone", path)[0])
+        values.append(thd_percent(column(record, "time", path), column(record, "s_bp", path),
+                                  freq, periods))
+    return {"bp_pct": values}
 
 
 def quadrature_amplitude(time, signal, freq):
@@ -293,12 +297,38 @@ def settling_time(time, signal, freq, start, band=0.02):
     return time[last + 1] - start
 
 
-def settle_figures(path):
-    record = read_table(path)
-    time = column(record, "time", path)
-    start = float(column(record, "tstep", path)[0])
-    freq = float(column(record, "ftone", path)[0])
-    return {"bp_us": 1e6 * settling_time(time, column(record, "s_bp", path), freq, start)}
+def settle_figures(paths):
+    """Settling time of each file, named after it (settle.txt: bp_us, settle_hi.txt: bp_hi_us)."""
+    figures = {}
+    for path in paths:
+        record = read_table(path)
+        time = column(record, "time", path)
+        start = float(column(record, "tstep", path)[0])
+        freq = float(column(record, "ftone", path)[0])
+        label = os.path.splitext(os.path.basename(path))[0].removeprefix("settle")
+        figures[f"bp{label.replace('-', '_')}_us"] = 1e6 * settling_time(
+            time, column(record, "s_bp", path), freq, start)
+    return figures
+
+
+def start_figures(paths, periods=5):
+    """Band-pass amplitude at the end of each start-up record against the settled record before it,
+    in percent; the files come in pairs of settled and started records of one tone."""
+    if not paths or len(paths) % 2:
+        raise MeasureError("start needs a settled and a started record for each range")
+    values = []
+    for settled_path, started_path in zip(paths[::2], paths[1::2]):
+        amplitudes = []
+        for path in (settled_path, started_path):
+            record = read_table(path)
+            time = column(record, "time", path)
+            freq = float(column(record, "ftone", path)[0])
+            window = uniform_window(time, periods, freq)
+            amplitudes.append(abs(phasor(time[window], column(record, "s_bp", path)[window], freq)))
+        if amplitudes[0] == 0:
+            raise MeasureError(f"{settled_path}: no tone")
+        values.append(100.0 * (amplitudes[1] / amplitudes[0] - 1.0))
+    return {"err_pct": values}
 
 
 def mean_slope_pct(points, row_mean):
@@ -314,20 +344,23 @@ def mean_slope_pct(points, row_mean):
 
 
 def mean_figures(paths):
-    """Band-pass f0 of each AC file f0_mean_RANGE_MEAN.txt, and its slope at each range's row mean."""
+    """Band-pass f0 of each AC file f0_MODE_RANGE_MEAN.txt, and its slope at each range's row mean
+    with the canceller off (MODE mean); with it on (MODE acl) the figures are named f0_acl_..."""
     points = {}
     for path in paths:
         match = MEAN_FILE.fullmatch(os.path.basename(path))
         if not match:
-            raise MeasureError(f"{path}: not named f0_mean_RANGE_MEAN.txt")
+            raise MeasureError(f"{path}: not named f0_mean_RANGE_MEAN.txt or f0_acl_RANGE_MEAN.txt")
         columns = read_table(path)
         f0, _ = band_pass_f0_q(column(columns, "frequency", path).real, column(columns, "s_bp", path))
-        points.setdefault(match.group(1), {})[float(match.group(2))] = f0
+        points.setdefault((match.group(1), match.group(2)), {})[float(match.group(3))] = f0
     figures = {}
-    for name in sorted(points):
-        for mean in sorted(points[name]):
-            figures[f"f0_{name}_{mean:g}na_khz".replace(".", "p")] = points[name][mean] / 1e3
-        figures[f"slope_{name}_pct_per_na"] = mean_slope_pct(points[name], ROW_MEAN_NA[name])
+    for mode, name in sorted(points):
+        prefix = "f0" if mode == "mean" else "f0_acl"
+        for mean in sorted(points[mode, name]):
+            figures[f"{prefix}_{name}_{mean:g}na_khz".replace(".", "p")] = points[mode, name][mean] / 1e3
+        if mode == "mean":
+            figures[f"slope_{name}_pct_per_na"] = mean_slope_pct(points[mode, name], ROW_MEAN_NA[name])
     return figures
 
 
@@ -369,14 +402,15 @@ def acl_figures(paths):
 
 
 USAGE = ("usage: measure.py ac FILE | five FILE... | tone ACFILE... TRANFILE... | thd FILE | settle FILE"
-         " | mean FILE... | acl FILE...")
+         " | mean FILE... | acl FILE... | start SETTLED STARTED...")
 
 COMMANDS = {
     "ac": lambda args: ac_figures(args[0]),
     "five": five_figures,
     "tone": lambda args: tone_figures(args[: len(args) // 2], args[len(args) // 2:]),
-    "thd": lambda args: thd_figures(args[0]),
-    "settle": lambda args: settle_figures(args[0]),
+    "thd": thd_figures,
+    "settle": settle_figures,
+    "start": start_figures,
     "mean": mean_figures,
     "acl": acl_figures,
 }
