@@ -42,8 +42,10 @@ xdo ovl ovl vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u p
 xnb ovla ovl vss vss sg13_lv_nmos w=0.4u l=5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ a third of the diode, long against its leak at ff and 70 C
 xpa ovla ref vdd vdd sg13_hv_pmos w=100u l=4u ng=50 as=14.5p ad=14.5p ps=129u pd=129u $ half the reference, 26 nA and 2.6 nA
 xcovl ovla vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, a slow edge; without it the inverter chattered as the overload ended and the transient stopped
-xovip ovlb ovla vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ logic inverter
-xovin ovlb ovla vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ logic inverter
+xovip ovlbp ovla vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ nor gate of ovla and aclb
+xovep ovlb aclb ovlbp vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ nor gate, keeps the dump off with acl low
+xovin ovlb ovla vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ nor gate
+xoven ovlb aclb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ nor gate
 xdump integ ovlb dumpc vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, thick oxide for no leak into the integrator
 xdumptc dumpc nbc dumpt vss sg13_lv_nmos w=0.39u l=1u ng=1 as=0.113p ad=0.113p ps=1.36u pd=1.36u $ tail cascode at a fifth
 xdumptu dumpt nb2 vss vss sg13_lv_nmos w=0.78u l=16u ng=1 as=0.226p ad=0.226p ps=2.14u pd=2.14u $ tail unit at a fifth, 3.6 V/ms on the integrator in the 100 kHz range
