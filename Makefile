@@ -61,6 +61,10 @@ plots: plot-deps gds
 	$(PYTHON) tools/plot_samples.py build/plots doc/f0_q_samples.png
 	signoff sim $(CONFIG) settle --corner tt --out build/plots/settle -j 2
 	$(PYTHON) tools/plot_step.py build/plots/settle/spec/settle/tt doc/range_step.png
+	signoff sim $(CONFIG) acl_step --corner tt --out build/plots/acl_step -j 2
+	$(PYTHON) tools/plot_light_step.py build/plots/acl_step/spec/acl_step/tt doc/light_step.png
+	signoff sim $(CONFIG) f0_mean --corner tt --out build/plots/f0_mean -j 2
+	$(PYTHON) tools/plot_f0_mean.py build/plots/f0_mean/spec/f0_mean/tt doc/f0_mean.png
 	$(LAYOUT_PYTHON) tools/plot_layout.py $(GDS) doc/core_layout.png
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model -j 2 && $(PYTHON) tools/plot_phase_error.py build/plots/model/spec/model/tt $(PHASE_PLOT)
 
