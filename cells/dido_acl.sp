@@ -9,25 +9,26 @@ xinvrp rngb rng vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u
 xinvrn rngb rng vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u $ logic inverter
 
 * sense branch
-* zacl is the follower's copy of its output diode at half width, half of half a sink unit plus
-* the current that the loop carries. The diode's 50 units scale it down to a hundredth on the
-* integrating node, as the reference diode's 100 units do with the whole reference.
+* zacl is the follower's copy of its output diode, half a sink unit plus the current that the
+* loop carries. The diode's 100 units scale it down to a hundredth on the integrating node, as the
+* reference diode's 100 units do with the reference, so the half units cancel exactly.
 * Every mirror of the canceller is a thick-oxide device. The low-voltage devices carry a few
 * nanoamps a square at a vgs of zero, so a diode of many units sat near zero vgs, out of
 * saturation, and its copies ran several times high.
 xsens zacl acl sense vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch, opens the follower's copy when off
-xda sense sense vss vss sg13_hv_nmos w=100u l=4u ng=50 as=14.5p ad=14.5p ps=129u pd=129u $ 50 units of 2 um by 4 um
+xda sense sense vss vss sg13_hv_nmos w=200u l=4u ng=100 as=29p ad=29p ps=258u pd=258u $ 100 units of 2 um by 4 um
 xnx integ sense vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one unit
 
 * reference branch
-* The follower's half sink unit (zhalf) and the pedestal, a fifth of an OTA2 tail, which follows
-* the tail over the ranges and temperature. The half-width sense copy runs about 10% above half,
-* so the fifth puts the loop's mean near 31 nA and 3.1 nA, just above the rows' means.
+* The follower's half sink unit (zhalf) and the pedestal, about a fifth of an OTA2 tail, which
+* follows the tail over the ranges and temperature. The sense copy and the scaling copies run a few
+* percent off from their drain voltages, so the pedestal of 35 nA (3.5 nA) puts the loop's mean
+* just above the rows' means of 30 nA and 3 nA, where the sink stays off.
 xdb ref ref vdd vdd sg13_hv_pmos w=200u l=4u ng=100 as=29p ad=29p ps=258u pd=258u $ 100 units of 2 um by 4 um
 xpy integ ref vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one unit
 xrefsw zhalf aclb ref vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch
-xpedtc zhalf nbc pedt vss sg13_lv_nmos w=0.39u l=1u ng=1 as=0.113p ad=0.113p ps=1.36u pd=1.36u $ tail cascode at a fifth
-xpedtu pedt nb2 vss vss sg13_lv_nmos w=0.78u l=16u ng=1 as=0.226p ad=0.226p ps=2.14u pd=2.14u $ tail unit at a fifth
+xpedtc zhalf nbc pedt vss sg13_lv_nmos w=0.38u l=1u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u $ tail cascode at the unit's share
+xpedtu pedt nb2 vss vss sg13_lv_nmos w=0.76u l=16u ng=1 as=0.22p ad=0.22p ps=2.1u pd=2.1u $ tail unit at about a fifth, 35 nA
 
 * overload
 * While a light step overloads the follower, its clamp takes the excess and the sense copy sits
@@ -67,15 +68,15 @@ xpc dn ctl cs vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.9p ad=2.9p ps=12.58u pd=12.5
 * The sink and its mirrors are thick-oxide devices. A low-voltage nmos with its gate at vss leaks
 * about 11 nA a square at ff and 70 C, several times the 10 kHz range's full scale, into a pin
 * where the specified circuit must see nothing.
-xdn dn dn vss vss sg13_hv_nmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=24u pd=24u $ 2 uA near 0.7 V at ss and 0 C
+xdn dn dn vss vss sg13_hv_nmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ 2 uA near 0.7 V at ss and 0 C
 xdnoff dn aclb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds the sink off
-xns iin dn vss vss sg13_hv_nmos w=20u l=1u ng=2 as=2.9p ad=2.9p ps=22u pd=22u $ sink, as the diode
-xnr pd dn vss vss sg13_hv_nmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=24u pd=24u $ replica, as the diode
-xpd pd pd vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=24u pd=24u $ restoring diode
+xns iin dn vss vss sg13_hv_nmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ sink, as the diode
+xnr pd dn vss vss sg13_hv_nmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ replica, as the diode
+xpd pd pd vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ restoring diode
 xpdoff pd acl vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds the copies off
-xplp lp pd vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=24u pd=24u $ restores the mean at lp
-xpbr br pd vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=24u pd=24u $ restores the mean at br
-xpap ap pd vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=24u pd=24u $ restores the mean at ap
+xplp lp pd vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ restores the mean at lp
+xpbr br pd vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ restores the mean at br
+xpap ap pd vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ restores the mean at ap
 
 * wire loads
 xw_integ integ vss cparasitic c=5f

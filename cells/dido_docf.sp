@@ -78,7 +78,7 @@ xzl zl sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u
 xzbr zbr sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
 xzhp zhp sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
 xzap zap sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ same device as the diode
-xzacl zacl sum vdd vdd sg13_lv_pmos w=0.55u l=2.25u ng=1 as=0.16p ad=0.16p ps=1.68u pd=1.68u $ the canceller's sense at half the diode's width, which keeps its load on the diode small
+xzacl zacl sum vdd vdd sg13_lv_pmos w=1.1u l=2.25u ng=1 as=0.319p ad=0.319p ps=2.78u pd=2.78u $ the canceller's sense, same device as the diode
 
 * bias cancellers
 xczl zllow nref vss vss sg13_lv_nmos w=0.2u l=64u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ half sink unit, the diode bias
