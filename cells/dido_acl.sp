@@ -27,8 +27,8 @@ xnx integ sense vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u p
 xdb ref ref vdd vdd sg13_hv_pmos w=200u l=4u ng=100 as=29p ad=29p ps=258u pd=258u $ 100 units of 2 um by 4 um
 xpy integ ref vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one unit
 xrefsw zhalf aclb ref vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch
-xpedtc zhalf nbc pedt vss sg13_lv_nmos w=0.38u l=1u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u $ tail cascode at the unit's share
-xpedtu pedt nb2 vss vss sg13_lv_nmos w=0.76u l=16u ng=1 as=0.22p ad=0.22p ps=2.1u pd=2.1u $ tail unit at about a fifth, 35 nA
+xpedtc zhalf nbc pedt vss sg13_lv_nmos w=0.32u l=1u ng=1 as=0.093p ad=0.093p ps=1.22u pd=1.22u $ tail cascode at the unit's share
+xpedtu pedt nb2 vss vss sg13_lv_nmos w=0.64u l=16u ng=1 as=0.186p ad=0.186p ps=1.86u pd=1.86u $ tail unit at a sixth, 29.6 nA
 
 * overload
 * While a light step overloads the follower, its clamp takes the excess and the sense copy sits
@@ -62,7 +62,7 @@ xoff integ acl vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.087p ad=0.087p ps=1.18
 xradd vdd csrc vss rhigh w=0.5u l=362u $ 1.07 MOhm
 xrsw csrc rngb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ shorts the added resistor in the 100 kHz range
 xrhi csrc cs vss rhigh w=0.5u l=33.8u $ 100 kOhm, 0.2 V at 2 uA
-xpc dn ctl cs vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.9p ad=2.9p ps=12.58u pd=12.58u $ thin oxide for headroom at 1.08 V, where a thick-oxide device left the integrator at 36 mV; narrow enough to leak 0.5 nA at ff and 70 C
+xpc dn ctl cs vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ thin oxide for headroom at 1.08 V, where a thick-oxide device left the integrator at 36 mV; short, because its gate leak into the integrator moved the loop's mean by 1% of f0 at ff and 70 C at 20 um2
 
 * sink and restoring copies
 * The sink and its mirrors are thick-oxide devices. A low-voltage nmos with its gate at vss leaks

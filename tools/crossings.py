@@ -34,6 +34,7 @@ BLOCKS = [
     ("dido_bias", "bias", ["tail_ratio_nb1", "tail_ratio_nb2", "fb_hi_na", "fb_lo_na", "vcm_step_mv",
                            "tu_drain_lo_mv", "pcu_margin_hi_mv", "pcu_margin_lo_mv", "settle_up_us",
                            "idd_hi_ua"]),
+    ("dido_acl", "acl_loop", ["fu_hi_hz", "fu_lo_hz", "pm_deg", "pin_hi_large_v", "pin_lo_large_v"]),
     ("dido_biquad", "five", ["f0_hi_khz", "q_hi", "f0_lo_khz", "q_lo", "gain_err_db", "phase_err_deg",
                              "op_n1_mv", "op_n2_mv"]),
     ("dido_biquad", "out_dc", ["lp_hi_na", "bp_hi_na", "hp_hi_na", "br_hi_na", "ap_hi_na", "lp_lo_na",

@@ -23,3 +23,12 @@ ss_cold and 1.08 V, where the integrator's own copies leave saturation, and f0 m
 2 uA. It is a low-voltage PMOS of 10 um by 2 um, which leaves the integrator at 0.22 V there
 (``signoff sim signoff/biquad.toml acl_ac --corner ss_cold``, schematic). Its leak reaches the
 sink's diode only with acl high and the mean below the pedestal, about 0.5 nA at ff and 70 C.
+
+The thin oxide of the control device has a cost of its own. Its gate current flows into the
+integrator, whose copies carry about 60 pA in the 10 kHz range, and it grows as the integrator
+falls with the mean. With a control device of 10 um by 2 um the loop's mean rose from 1.2 nA at
+3 nA of input to 4.5 nA at 0.2 uA at ff and 70 C, and f0 fell by 1.50% between them, close to the
+2% of row acl_f0_10k. A device of 2.5 um by 0.5 um at the same width over length leaves 0.93%
+(``signoff sim signoff/biquad.toml acl_ac --corner ff_hot``, schematic). Longer scaling units
+(2 um by 8 um) made it worse, at 1.69%, so the drain conductance of the one-unit copies is not the
+cause.

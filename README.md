@@ -29,16 +29,17 @@ so f0 = gm2 / (2π sqrt(C1 C2)) is set by gm2 alone and the bandwidth gm1/C1 by 
  ------>|   dido_docf    |--------->| n1          dido_core              |
  photo- |  regulated CG  |          | OTA1 on v1: damping pair -> n1     |
  diode  |  input         |--+       |             integrating  -> n2     |
-        +----------------+  |       |             output pair  -> bp br  |
-                            |       |                             hp ap x2|
-                            |       | OTA2 on v2: loop pair   -> n1      |
-                            |       |             output pair -> lp hp   |
-                            |       | C1 on n1, C2 on n2                 |
-                 zbr zhp zap|       +---+------+------+------+------+----+
-                            |           lp     bp     br     hp     ap
-                            +---------------------->  br     hp     ap
+   |    +----------------+  |       |             output pair  -> bp br  |
+   |      zacl zhalf zovl   |       |                             hp ap x2|
+   |         |              |       | OTA2 on v2: loop pair   -> n1      |
+   |    +----v-----------+  |       |             output pair -> lp hp   |
+   +----|   dido_acl     |  |       | C1 on n1, C2 on n2                 |
+  sink  | servo to the   |  |       +---+------+------+------+------+----+
+  acl ->| pedestal (nb2) |  |           lp     bp     br     hp     ap
+        +-------+--------+  +---------------------->  br     hp     ap
+                +------------------------------> lp          br          ap
+                  restoring copies of the sink
 ```
-
 ## Results
 
 The core (both OTAs, C1, C2 and the lead capacitors) is drawn, extracted and simulated in every
@@ -128,6 +129,7 @@ The plot is made by tools/plot_five.py from the run `signoff sim signoff/biquad.
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | iin | input | photodiode current, positive into the pin, held near 0.35 V |
 | rng | input | range select at CMOS levels, high selects 100 kHz |
+| acl | input | ambient-light canceller at CMOS levels, high turns it on; low leaves the circuit as specified |
 | iref | input | 100 nA PTAT reference at 27 °C, sunk by a diode-connected NMOS |
 | lp, bp, hp, br, ap | output | currents into a next stage held near vdd/2, positive when they leave the pin |
 
@@ -182,10 +184,10 @@ sign-off rows (3.9 min) and its four planted faults (3.1 min).
 
 | Path | Contents |
 |---|---|
-| cells/ | hand-written SPICE, one block a file: dido_ota1, dido_ota2, dido_core, dido_docf, dido_bias and the top level dido_biquad |
+| cells/ | hand-written SPICE, one block a file: dido_ota1, dido_ota2, dido_core, dido_docf, dido_bias, the ambient-light canceller dido_acl and the top level dido_biquad |
 | layout/ | dido_core.py, the KLayout script that draws the core from the kit's PCells and its schematic |
 | model/ | the real-number model dido_biquad.sv and its testbench, run in Verilator |
-| benches/ | ngspice decks of the rows (ac_hi, ac_lo, thd, noise, idd, settle, five, tone, loop, cf_loop), of the project rows (settle_10p, input_range, overload, out_dc, step, f0_mean), ac_hi_10p for the datasheet's all-pass phase with a 10 pF photodiode, block benches (ota, core, docf, bias, model_blocks for the model), idd_blocks for the supply of each block, and the shared fixture |
+| benches/ | ngspice decks of the rows (ac_hi, ac_lo, thd, noise, idd, settle, five, tone, loop, cf_loop), of the project rows (settle_10p, input_range, overload, out_dc, step, f0_mean), of the canceller's rows (acl_ac, acl_loop, acl_thd, acl_step, acl_idd, acl_noise, acl_start), ac_hi_10p for the datasheet's all-pass phase with a 10 pF photodiode, block benches (ota, core, docf, bias, model_blocks for the model), idd_blocks for the supply of each block, and the shared fixture |
 | signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the copies of the locked limits and the pending list |
 | tools/ | measure.py (figures that ngspice alone cannot give), the command benches out_dc.py, idd_blocks.py and model.py (the model's parameters, build and runs), kit_rules.py (LU.b and wide-metal spacing on a GDS), model_records.py, datasheet_figures.py and crossings.py with its corners, which share records.py, and the plot scripts |
 | tests/ | tests of the tools, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
