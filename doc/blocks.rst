@@ -183,3 +183,67 @@ Departures from the plan
   diodes follow (see the note on the band-pass peak after a range step).
 - Every switched tail group of the tree has a charge dummy. The generator's add group is parked
   on a copy of the generator in the 10 kHz range instead, which costs 30 nA in that range.
+
+Ambient-light canceller
+-----------------------
+
+The canceller (dido_acl) is off unless its pin acl is high. Its devices fall into five groups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Reason
+   * - sense
+     - a copy of the follower's output diode (in dido_docf), a thick-oxide diode of 100 units and one unit on the integrator
+     - the loop's mean plus half a sink unit, scaled to a hundredth
+   * - reference
+     - a half sink unit (in dido_docf) and a sixth of an OTA2 tail (29.6 nA, 2.96 nA), a thick-oxide diode of 100 units and one unit on the integrator
+     - the pedestal plus half a sink unit, so the half units cancel
+   * - integrator and control
+     - 10 pF MIM capacitor to vdd, a low-voltage PMOS of 2.5 um by 0.5 um with a source resistor of 100 kOhm (1.17 MOhm in the 10 kHz range)
+     - the servo's unity gain below f0/50 at the largest mean
+   * - sink and restoring copies
+     - thick-oxide NMOS diode, sink on iin and replica (40 um by 2 um), thick-oxide PMOS diode and copies on lp, br and ap
+     - no leak into the pins with the gate at the rail
+   * - overload
+     - a twin of the follower's clamp (in dido_docf), a detector against half the reference, a NOR gate and a thick-oxide switch with a fifth of an OTA2 tail
+     - slews the integrator during a light step
+
+Budget and the figures of bench runs at tt on 2026-12-25 (``signoff sim signoff/biquad.toml
+BENCH --corner tt``, core extracted, other blocks as schematics). The datasheet gives the other
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - Bench
+   * - mean held, 100 kHz and 10 kHz range
+     - 2 uA, 0.2 uA
+     - 2 uA, 0.2 uA
+     - acl_ac
+   * - f0 and Q at ten times and at the largest mean against the row mean
+     - ±2%, ±0.05
+     - −0.18%, +0.0008
+     - acl_ac
+   * - servo unity gain at the largest mean, and phase margin
+     - f0/50, 60°
+     - 939 Hz and 92 Hz, 89.7°
+     - acl_loop
+   * - light step to the largest mean under a full-scale tone
+     - 2 ms, 20 ms
+     - 212 us, 3.28 ms
+     - acl_step
+   * - own supply at the row mean, besides the restoring copies
+     - 0.15 uA, 0.03 uA
+     - 66.7 nA, 12.9 nA
+     - acl_idd
+   * - supply with acl low
+     - 1 nA
+     - 0.67 nA, 0.73 nA
+     - acl_idd
+

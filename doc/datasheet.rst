@@ -49,6 +49,9 @@ Pins
    * - rng
      - input
      - range select at CMOS levels, high selects 100 kHz
+   * - acl
+     - input
+     - ambient-light canceller at CMOS levels, high turns it on, low leaves the specified circuit
    * - iref
      - input
      - 100 nA PTAT reference at 27 °C, sunk by a diode-connected NMOS
@@ -251,7 +254,7 @@ Bench input_range, extracted core:
      - 8.21 nA
      - 6 nA or more
 
-No sink removes the mean ahead of the loop, so OTA2's loop unit carries the whole mean at DC and
+With acl low no sink removes the mean ahead of the loop, so OTA2's loop unit carries the whole mean at DC and
 loses transconductance with the square of the mean over its tail. f0 therefore falls as the mean
 rises, by 0.079%/nA at a 30 nA mean in the 100 kHz range and by 1.08%/nA at a 3 nA mean in the
 10 kHz range at tt. The band-pass f0 at each mean, from ``make f0-mean`` (bench f0_mean,
@@ -294,6 +297,160 @@ full scale of the 100 kHz range, a mean up to 58 nA keeps every corner inside th
 and with the 3 nA full scale of the 10 kHz range, a mean up to 5.1 nA. At 100 nA in the 100 kHz
 range at tt, just below that corner's input range, the band-pass response is no longer the
 biquad's (note on f0 against the mean photocurrent).
+
+Ambient-light canceller
+-----------------------
+
+With acl high, the canceller (dido_acl) holds the mean current that the loop carries at a
+pedestal equal to each range's row mean, 30 nA in the 100 kHz range and 3 nA in the 10 kHz range,
+up to a mean photocurrent of 2 uA and 0.2 uA. It senses the follower's output diode through one
+more copy, integrates the copy's difference from the pedestal on a 10 pF MIM capacitor, and drives
+a thick-oxide sink on the input pin that removes the mean above the pedestal. Three copies of the
+sink restore the removed mean at lp, br and ap, so every output keeps its transfer function down
+to DC. The pedestal is a share of OTA2's tail, so OTA2 carries the row mean at any light and f0
+and Q stay where the specification's rows put them. The pedestal is not zero because the
+follower passes only half a sink unit below zero, which would clip the negative peaks of a
+full-scale tone. Below the pedestal the sink is off. With acl low the canceller draws no current
+and the circuit is the specified one.
+
+The servo is an integrator whose gain is set by a source resistor of the control device, 100 kOhm
+in the 100 kHz range and 1.17 MOhm in the 10 kHz range, so its unity-gain frequency stays below
+f0/50 in both. While a light step overloads the follower, a twin of the follower's clamp drives a
+detector that discharges the integrator with a fifth of an OTA2 tail, until the sink has caught
+up and the clamp is off.
+
+Figures from ``signoff sim signoff/biquad.toml BENCH --corner CORNER`` on 2026-12-25, with the
+core extracted and the follower, bias tree and canceller as schematics. f0 and Q are compared
+with their values at the row mean with acl high, at ten times the row mean and at the largest
+mean (the worse of the two is given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Bench
+   * - f0 shift, 100 kHz range
+     - −0.14%
+     - −0.09%
+     - −0.67%
+     - ±2%
+     - acl_ac
+   * - f0 shift, 10 kHz range
+     - −0.18%
+     - −0.10%
+     - −0.93%
+     - ±2%
+     - acl_ac
+   * - Q shift, both ranges
+     - +0.0008
+     - +0.0006
+     - +0.0018
+     - ±0.05
+     - acl_ac
+   * - lp gain at 1 kHz on 2 uA, 100 kHz range
+     - +0.08 dB
+     - −0.09 dB
+     - +0.25 dB
+     - ±0.5 dB
+     - acl_ac
+   * - input pin voltage, largest shift from the row mean
+     - 0.02 mV
+     - 0.01 mV
+     - 0.16 mV
+     - ±10 mV
+     - acl_ac
+   * - band-pass THD at full scale on the largest mean, worse range
+     - 0.79%
+     - 0.84%
+     - 1.12%
+     - 3%
+     - acl_thd
+   * - servo unity gain at 2 uA (100 kHz range)
+     - 939 Hz
+     - 630 Hz
+     - 1394 Hz
+     - 2 kHz
+     - acl_loop
+   * - servo unity gain at 0.2 uA (10 kHz range)
+     - 92 Hz
+     - 64 Hz
+     - 135 Hz
+     - 200 Hz
+     - acl_loop
+   * - servo phase margin, worst of four points
+     - 89.7°
+     - 89.8°
+     - 89.6°
+     - 60°
+     - acl_loop
+   * - light step to the largest mean, bp within 2%, 100 kHz range
+     - 212 us
+     - 372 us
+     - 278 us
+     - 2 ms
+     - acl_step
+   * - the same, 10 kHz range
+     - 3.28 ms
+     - 2.43 ms
+     - 1.18 ms
+     - 20 ms
+     - acl_step
+   * - input pin, highest during the light step, 100 kHz and 10 kHz range
+     - 0.455 V, 0.322 V
+     - 0.509 V, 0.389 V
+     - 0.397 V, 0.239 V
+     -
+     - acl_step
+   * - bp amplitude after a supply ramp on the largest mean, against settled
+     - +0.04%
+     - +0.08%
+     -
+     - ±2%
+     - acl_start
+   * - band-pass noise, 1 kHz to 1 MHz, 300 nA mean (2 uA mean)
+     - 0.80 nA (0.90 nA)
+     -
+     -
+     - 1 nA
+     - acl_noise
+   * - canceller supply at the row mean, 100 kHz and 10 kHz range
+     - 66.7 nA, 12.9 nA
+     -
+     -
+     - 150 nA, 30 nA
+     - acl_idd
+   * - canceller supply with acl low, 100 kHz and 10 kHz range
+     - 0.67 nA, 0.73 nA
+     -
+     -
+     - 1 nA
+     - acl_idd
+
+The restoring copies carry the mean from vdd. At the largest mean the canceller block draws
+10.1 uA (2 uA mean) and 1.02 uA (0.2 uA mean) at tt: the control branch, the replica branch and
+the three restoring copies each carry about the removed mean. The light step was run upward only.
+A step down leaves the integrator to climb back on the reference's hundredth, several
+milliseconds in the 100 kHz range, and was not characterised.
+
+In the 10 kHz range the follower's own DC error adds about 1 nA to what the loop carries at the
+row mean with acl low. With acl high the canceller removes that excess too, so f0 at the row mean
+reads about 1% higher than with acl low (10.01 kHz against 9.90 kHz at tt).
+
+.. image:: f0_mean.png
+   :alt: band-pass f0 against the mean photocurrent with the canceller off and on
+
+Band-pass f0 against the mean photocurrent with acl low and high (bench f0_mean at tt, extracted
+core, tools/plot_f0_mean.py). With acl low f0 leaves the biquad's response beyond the input range.
+
+.. image:: light_step.png
+   :alt: band-pass output and sink current after a light step
+
+The band-pass output and the sink current after the mean steps from 30 nA to 2 uA under a 30 nA,
+100 kHz tone, 100 kHz range (bench acl_step at tt, tools/plot_light_step.py).
 
 Photodiode capacitance
 ----------------------
@@ -417,7 +574,7 @@ Supply current
 --------------
 
 The reference is fed from the bench and is not included. Bench idd_blocks at tt, with the rows'
-mean at the input, extracted core:
+mean at the input and acl low, extracted core (run of 2026-12-25 with the canceller in place):
 
 .. list-table::
    :header-rows: 1
@@ -434,9 +591,12 @@ mean at the input, extracted core:
    * - core (dido_core)
      - 3.11 uA
      - 0.308 uA
+   * - canceller (dido_acl), acl low
+     - 0.67 nA
+     - 0.73 nA
    * - whole
      - 5.77 uA
-     - 0.869 uA
+     - 0.870 uA
 
 Layout
 ------
