@@ -38,7 +38,7 @@ xpedtu pedt nb2 vss vss sg13_lv_nmos w=0.64u l=16u ng=1 as=0.186p ad=0.186p ps=1
 * detector's node then falls and a fifth of an OTA2 tail discharges the integrator through a
 * thick-oxide switch. That current follows the range and bounds the overshoot once the sink has
 * caught up. In normal operation the twin is off, the copy only leaks, and the switch is off.
-xovsw zovl acl ovl vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch
+xovsw zovl acl ovl vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ switch, thick oxide, so that with acl low the twin's drain floats at the pin instead of leaking it away
 xdo ovl ovl vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ low vgs, below the pin less the twin's drop
 xnb ovla ovl vss vss sg13_lv_nmos w=0.4u l=5u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u $ a third of the diode, long against its leak at ff and 70 C
 xpa ovla ref vdd vdd sg13_hv_pmos w=100u l=4u ng=50 as=14.5p ad=14.5p ps=129u pd=129u $ half the reference, 26 nA and 2.6 nA
@@ -70,7 +70,8 @@ xpc dn ctl cs vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.725p ad=0.725p ps=5.58u p
 * where the specified circuit must see nothing.
 xdn dn dn vss vss sg13_hv_nmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ 2 uA near 0.7 V at ss and 0 C
 xdnoff dn aclb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds the sink off
-xns iin dn vss vss sg13_hv_nmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ sink, as the diode
+xnsw iin acl nsd vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ switch, its small drain keeps the sink's junction leak off the pin
+xns nsd dn vss vss sg13_hv_nmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ sink, as the diode
 xnr pd dn vss vss sg13_hv_nmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ replica, as the diode
 xpd pd pd vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=5.8p ad=5.8p ps=44u pd=44u $ restoring diode
 xpdoff pd acl vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds the copies off

@@ -296,9 +296,11 @@ Review of the plan of steps 5 to 8
 ----------------------------------
 
 A reading of the specification, the plan's steps 5 to 8, the datasheet and the netlists changed
-the plan in five places without easing any requirement. The canceller's pedestal (P1) comes with
-the canceller and its own row. No step that takes the others is built yet, so none has a present
-result beyond the figures that the findings rest on.
+the plan in five places without easing any requirement. The canceller's pedestal (P1) is built
+with the canceller, and its present result comes from the canceller's benches, run with
+``signoff sim signoff/biquad.toml BENCH --corner CORNER`` on 2026-12-25 (core extracted, other
+blocks as schematics). No step that takes the others is built yet, so none has a present result
+beyond the figures that the findings rest on.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +311,11 @@ result beyond the figures that the findings rest on.
      - Failing case
      - Fix
      - Covered by, present result
+   * - P1
+     - function
+     - A canceller that nulls the input DC to zero leaves the 30 nA (3 nA) full-scale tone bipolar at the follower, whose output diode passes only half a sink unit below zero (about −18 nA and −1.9 nA). Its negative peaks clip for about a third of each cycle, an estimated 9 to 11% THD, and the clipped wave's positive average pushes the servo further the wrong way.
+     - The servo holds the loop's mean at a range-scaled pedestal equal to the specification's mean, a sixth of an OTA2 tail, so the loop sees the rows' own operating point at any light. A THD row on the largest mean.
+     - Project row acl_thd, on 2 uA (0.2 uA) with the canceller on: 0.79%, 0.84% and 1.12% at tt, ss_cold and ff_hot, worse range, against 3%. Rows acl_f0 and acl_q hold f0 within 0.93% and Q within 0.002 of their values at the row mean at the three corners.
    * - P2
      - function
      - Q codes of 4 move by Q/(1 − 2Qθ) with the loop units' residual phase, which does not scale with nb1. From the 30-sample Q ranges at Q = 1, Q = 4 lands near 4.6 to 4.9 at ff_hot (+15 to +22%), and Q = 2 near 2.34 on the worst sample. The 0.707 code raises the nb1 line by 41%, about 0.8 uA.

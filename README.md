@@ -89,11 +89,12 @@ project's own rows on the repairs of the design review (L1 to L9).
 
 The drawn core passes the kit's DRC and LVS and its own configuration (`signoff run
 signoff/dido_core.toml`: SIGNOFF PASS). LU.b and the wide-metal spacing rules are measured on its
-GDS by the project's own script (`make kit-rules`, no violation), and four planted faults are
+GDS by the project's own script (`make kit-rules`, no violation), and five planted faults are
 caught by the sign-off run: an OTA1 integrating copy at half width, which fails f0_100k on the
 transistors and model_own_f0_100k through the model (the core is drawn again from the patched
-schematic), the follower without its lead (fails cf_loop_pm) and the core drawn without its
-substrate ties (fails LU.b in the own script). The layout, its matching and its checks are
+schematic), the follower without its lead (fails cf_loop_pm), the core drawn without its
+substrate ties (fails LU.b in the own script) and the canceller's integrating capacitor at a tenth
+of its area (fails acl_loop_fu_100k). The layout, its matching and its checks are
 described in doc/layout.rst.
 
 The real-number model (doc/model.rst) takes its parameters from a block bench of the same corner
@@ -102,9 +103,21 @@ f0 is held to the specification's window by the project rows model_own_f0_100k a
 model_own_f0_10k. The specification asks for no logic block, and the range pin's inverters are
 transistors in dido_bias, so the project has no OpenROAD flow and no logic fault.
 
+The ambient-light canceller (dido_acl, pin acl, high = on) holds the mean current that the loop
+carries at a pedestal equal to each range's row mean, up to a photocurrent mean of 2 uA (100 kHz
+range) and 0.2 uA (10 kHz range). It senses a copy of the follower's output diode, integrates its
+difference from the pedestal on a 10 pF MIM capacitor, sinks the mean above the pedestal at the
+input pin with a thick-oxide device, and restores it at lp, br and ap with copies of the sink, so
+every output keeps its transfer function down to DC. With acl low it draws 0.7 nA and the circuit
+is the specified one, and every bench of the specification's rows ties acl low. The model and its
+rows hold acl low. The canceller's rows are in the third table above, and the datasheet describes
+it (doc/datasheet.rst, ambient-light canceller).
+
 f0 against the mean photocurrent (L5) is printed by bench f0_mean, which `make f0-mean` runs
-outside CI: −0.079 %/nA at a 30 nA mean in the 100 kHz range and −1.08 %/nA at a 3 nA mean in the
-10 kHz range at tt, with the extracted core (note on f0 against the mean photocurrent). The
+outside CI, with acl low and high: −0.079 %/nA at a 30 nA mean in the 100 kHz range and
+−1.08 %/nA at a 3 nA mean in the 10 kHz range at tt with acl low, and within 0.2% from the row
+mean to the largest mean with acl high (0.14% and 0.18%), with the extracted core (note on f0 against the mean
+photocurrent, doc/f0_mean.png). The
 datasheet (doc/datasheet.rst) gives it with the input range, the supported photodiodes, the
 output DC, the recovery from overload and each block's supply current. `make crossings` runs each block's shortest bench and the whole circuit's five and
 output DC benches at the crossings of the specification's ranges, outside CI, and writes
