@@ -13,23 +13,17 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure
+from plot_step import BAND, read_settle
 
 BEFORE = 50e-6
 AFTER = 1e-3
-BAND = 0.02
 
 
 def main(folder, target):
     path = os.path.join(folder, "settle_hi.txt")
     try:
-        record = measure.read_table(path)
-        time = measure.column(record, "time", path)
-        bp = measure.column(record, "s_bp", path)
+        record, time, bp, start, amplitude, settled = read_settle(path)
         sink = measure.column(record, "sink", path)
-        start = float(measure.column(record, "tstep", path)[0])
-        freq = float(measure.column(record, "ftone", path)[0])
-        amplitude = measure.quadrature_amplitude(time, bp, freq)
-        settled = measure.settling_time(time, bp, freq, start, BAND)
     except measure.MeasureError as error:
         sys.exit(f"plot_light_step: {error}")
     final = amplitude[-1]

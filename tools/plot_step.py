@@ -18,16 +18,21 @@ AFTER = 150e-6
 BAND = 0.02
 
 
+def read_settle(path):
+    """Record of a settling run with its band-pass current, step time, one-period amplitude and
+    settling time; raises measure.MeasureError on a missing or garbled file."""
+    record = measure.read_table(path)
+    time = measure.column(record, "time", path)
+    bp = measure.column(record, "s_bp", path)
+    start = float(measure.column(record, "tstep", path)[0])
+    freq = float(measure.column(record, "ftone", path)[0])
+    amplitude = measure.quadrature_amplitude(time, bp, freq)
+    return record, time, bp, start, amplitude, measure.settling_time(time, bp, freq, start, BAND)
+
+
 def main(folder, target):
-    path = os.path.join(folder, "settle.txt")
     try:
-        record = measure.read_table(path)
-        time = measure.column(record, "time", path)
-        bp = measure.column(record, "s_bp", path)
-        start = float(measure.column(record, "tstep", path)[0])
-        freq = float(measure.column(record, "ftone", path)[0])
-        amplitude = measure.quadrature_amplitude(time, bp, freq)
-        settled = measure.settling_time(time, bp, freq, start, BAND)
+        _, time, bp, start, amplitude, settled = read_settle(os.path.join(folder, "settle.txt"))
     except measure.MeasureError as error:
         sys.exit(f"plot_step: {error}")
     final = amplitude[-1]
