@@ -211,8 +211,8 @@ The canceller (dido_acl) is off unless its pin acl is high. Its devices fall int
      - a twin of the follower's clamp (in dido_docf), a detector against half the reference, a NOR gate and a thick-oxide switch with a fifth of an OTA2 tail
      - slews the integrator during a light step
 
-Budget and the figures of bench runs at tt on 2026-12-25 (``signoff sim signoff/biquad.toml
-BENCH --corner tt``, core extracted, other blocks as schematics). The datasheet gives the other
+Budget and the figures at tt of the sign-off run ``signoff run signoff/biquad.toml`` of
+2026-12-25 (core extracted, other blocks as schematics). The datasheet gives the other
 corners.
 
 .. list-table::
@@ -232,15 +232,15 @@ corners.
      - acl_ac
    * - servo unity gain at the largest mean, and phase margin
      - f0/50, 60°
-     - 939 Hz and 92 Hz, 89.7°
+     - 937 Hz and 92 Hz, 89.7°
      - acl_loop
    * - light step to the largest mean under a full-scale tone
      - 2 ms, 20 ms
-     - 212 us, 3.28 ms
+     - 204 us, 3.38 ms
      - acl_step
    * - own supply at the row mean, besides the restoring copies
      - 0.15 uA, 0.03 uA
-     - 66.7 nA, 12.9 nA
+     - 66.5 nA, 12.7 nA
      - acl_idd
    * - supply with acl low
      - 1 nA

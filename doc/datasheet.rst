@@ -13,7 +13,9 @@ OTAs in weak inversion and two grounded MIM capacitors (dido_core) form a two-in
 gm2 sets f0 and gm1 the bandwidth, so Q is set by the ratio of the two tail currents. The bias tree
 (dido_bias) derives every tail from the 100 nA PTAT reference and switches them by ten with the
 range pin. The core is drawn (layout below) and every figure of the core is taken from its
-extracted netlist.
+extracted netlist. An ambient-light canceller (dido_acl), off unless its pin acl is high, removes
+a mean photocurrent of up to 2 uA (0.2 uA in the 10 kHz range) ahead of the loop and restores it
+at the outputs.
 
 .. list-table:: Transfer functions, D(s) = s² C1 C2 + s C2 gm1 + gm2²
    :header-rows: 1
@@ -87,8 +89,8 @@ Characteristics
 ---------------
 
 Unless a line says otherwise, the figures come from the sign-off run ``signoff run
-signoff/biquad.toml`` of 2026-12-25, with the core extracted from its layout and the follower and
-the bias tree as schematics. Lines with samples give the range over 30 fixed-seed mismatch
+signoff/biquad.toml`` of 2026-12-25 with the canceller in place and acl low, with the core
+extracted from its layout and the follower, the bias tree and the canceller as schematics. Lines with samples give the range over 30 fixed-seed mismatch
 samples.
 
 .. list-table::
@@ -102,33 +104,33 @@ samples.
      - Run, source
    * - f0, 100 kHz range, nominal
      -
-     - 98.49 kHz
-     - 88.22 kHz
-     - 112.9 kHz
+     - 98.45 kHz
+     - 88.20 kHz
+     - 112.8 kHz
      - five, extracted
    * - f0, 100 kHz range, 30 samples
      - 80 to 120 kHz
-     - 93.6 to 104.2
-     - 83.2 to 93.8
-     - 108.2 to 118.4
+     - 95.1 to 101.4
+     - 84.9 to 91.3
+     - 109.5 to 115.5
      - ac_hi, extracted
    * - f0, 10 kHz range, 30 samples
      - 8 to 12 kHz
-     - 9.25 to 10.56
-     - 8.26 to 9.55
-     - 10.28 to 11.48
+     - 9.38 to 10.29
+     - 8.40 to 9.30
+     - 10.40 to 11.29
      - ac_lo, extracted
    * - Q, 100 kHz range, 30 samples
      - 0.85 to 1.15
-     - 0.951 to 1.074
-     - 0.927 to 1.054
-     - 0.987 to 1.104
+     - 0.949 to 1.087
+     - 0.924 to 1.066
+     - 0.987 to 1.116
      - ac_hi, extracted
    * - Q, 10 kHz range, 30 samples
      - 0.85 to 1.15
-     - 0.941 to 1.094
-     - 0.918 to 1.077
-     - 0.972 to 1.111
+     - 0.934 to 1.085
+     - 0.908 to 1.067
+     - 0.971 to 1.108
      - ac_lo, extracted
    * - lp gain at 1 kHz, 100 kHz range
      - ±0.5 dB
@@ -139,8 +141,8 @@ samples.
    * - bp THD, 30 nA peak at f0, 100 kHz range
      - 3% or less
      - 0.80%
-     - 0.93%
-     - 0.64%
+     - 0.92%
+     - 0.65%
      - thd, extracted
    * - bp noise, 1 kHz to 1 MHz, 100 kHz range
      - 1 nA rms or less
@@ -163,32 +165,32 @@ samples.
    * - bp settling after the range steps up, 2% band
      - 50 us or less
      - 23.5 us
-     - 23.4 us
+     - 23.5 us
      -
      - settle, extracted
    * - largest gain error of the five outputs against D(s)
      - 1.5 dB or less
-     - 0.97 dB
-     - 0.70 dB
-     - 1.27 dB
+     - 0.96 dB
+     - 0.69 dB
+     - 1.26 dB
      - five, extracted
    * - largest phase error of the five outputs against D(s)
      - 20° or less
-     - 13.6°
-     - 12.4°
-     - 15.5°
+     - 14.7°
+     - 13.4°
+     - 16.7°
      - five, extracted
    * - ap phase at f0, 100 kHz range (stretch)
      - −190° to −170°
-     - −189.6°
-     - −188.9°
-     - −190.7°, not met
+     - −190.1°, not met
+     - −189.3°
+     - −191.3°, not met
      - ac_hi, extracted
    * - ap phase at f0, 100 kHz range, 10 pF photodiode
      -
-     - −195.2°
-     - −194.4°
-     - −196.6°
+     - −195.5°
+     - −194.8°
+     - −197.0°
      - ac_hi_10p, extracted
    * - loop phase margin, 100 kHz and 10 kHz ranges
      - 45° or more
@@ -198,22 +200,25 @@ samples.
      - loop, extracted
    * - model f0 against the transistors, worst of both ranges
      - 3% or less
-     - 0.21%
-     - 0.21%
-     - 0.38%
+     - 0.19%
+     - 0.18%
+     - 0.37%
      - model, model and extracted
 
 Mismatch of the output units is not met. The largest gain error of the five outputs over 30
-samples at tt is 2.42 dB against 1.5 dB (sample 2, 10 samples above, run five with samples,
-extracted). Three attempts on the output units and four on the follower did not bring it within
-the limit (note on gain error under mismatch). The project row that holds it, tf_gain_mismatch,
-is accepted as out of reach within the supply and stands in the pending list with that figure.
+samples at tt is 3.71 dB against 1.5 dB (sample 16, 11 samples above, run five with samples,
+extracted). Each added device draws the samples anew, and the row read 2.42 dB with 10 samples
+above before the canceller was added. Three attempts on the output units and four on the
+follower did not bring it within the limit (note on gain error under mismatch). The project row
+that holds it, tf_gain_mismatch, is accepted as out of reach within the supply and stands in the
+pending list with its figure.
 
-The all-pass phase at f0 is a stretch figure. It misses its window by 0.7° at ff_hot, and by
-4.4° to 6.6° at every corner with a 10 pF photodiode. The 10 pF line has no row and comes from
-``signoff sim signoff/biquad.toml ac_hi_10p --corner CORNER --samples 0`` at each corner on
-2026-12-25, with the follower and the bias tree as schematics and the core extracted. The same
-command on bench ac_hi (2 pF) read −189.8°, −189.1° and −191.0° on that day.
+The all-pass phase at f0 is a stretch figure. It misses its window by 0.1° at tt and 1.3° at
+ff_hot, since the canceller's sense copy loads the follower's output diode (note on the load of
+the canceller's sense copy), and by 4.8° to 7.0° at every corner with a 10 pF photodiode. The
+10 pF line has no row and comes from ``signoff sim signoff/biquad.toml ac_hi_10p --corner CORNER
+--samples 0`` at each corner on 2026-12-25 with the canceller in place, the follower, the bias
+tree and the canceller as schematics and the core extracted.
 
 .. image:: five_responses.png
    :alt: gain and phase of the five outputs in both ranges
@@ -319,8 +324,8 @@ f0/50 in both. While a light step overloads the follower, a twin of the follower
 detector that discharges the integrator with a fifth of an OTA2 tail, until the sink has caught
 up and the clamp is off.
 
-Figures from ``signoff sim signoff/biquad.toml BENCH --corner CORNER`` on 2026-12-25, with the
-core extracted and the follower, bias tree and canceller as schematics. f0 and Q are compared
+Figures from the sign-off run ``signoff run signoff/biquad.toml`` of 2026-12-25, with the core
+extracted and the follower, bias tree and canceller as schematics. f0 and Q are compared
 with their values at the row mean with acl high, at ten times the row mean and at the largest
 mean (the worse of the two is given).
 
@@ -352,8 +357,8 @@ mean (the worse of the two is given).
      - ±0.05
      - acl_ac
    * - lp gain at 1 kHz on 2 uA, 100 kHz range
-     - +0.08 dB
-     - −0.09 dB
+     - +0.10 dB
+     - −0.03 dB
      - +0.25 dB
      - ±0.5 dB
      - acl_ac
@@ -370,9 +375,9 @@ mean (the worse of the two is given).
      - 3%
      - acl_thd
    * - servo unity gain at 2 uA (100 kHz range)
-     - 939 Hz
-     - 630 Hz
-     - 1394 Hz
+     - 937 Hz
+     - 612 Hz
+     - 1393 Hz
      - 2 kHz
      - acl_loop
    * - servo unity gain at 0.2 uA (10 kHz range)
@@ -388,26 +393,26 @@ mean (the worse of the two is given).
      - 60°
      - acl_loop
    * - light step to the largest mean, bp within 2%, 100 kHz range
-     - 212 us
-     - 372 us
-     - 278 us
+     - 204 us
+     - 240 us
+     - 283 us
      - 2 ms
      - acl_step
    * - the same, 10 kHz range
-     - 3.28 ms
+     - 3.38 ms
      - 2.43 ms
-     - 1.18 ms
+     - 1.02 ms
      - 20 ms
      - acl_step
    * - input pin, highest during the light step, 100 kHz and 10 kHz range
-     - 0.455 V, 0.322 V
-     - 0.509 V, 0.389 V
+     - 0.456 V, 0.322 V
+     - 0.532 V, 0.389 V
      - 0.397 V, 0.239 V
      -
      - acl_step
    * - bp amplitude after a supply ramp on the largest mean, against settled
-     - +0.04%
-     - +0.08%
+     - +0.03%
+     - +0.09%
      -
      - ±2%
      - acl_start
@@ -418,7 +423,7 @@ mean (the worse of the two is given).
      - 1 nA
      - acl_noise
    * - canceller supply at the row mean, 100 kHz and 10 kHz range
-     - 66.7 nA, 12.9 nA
+     - 66.5 nA, 12.7 nA
      -
      -
      - 150 nA, 30 nA
@@ -431,7 +436,7 @@ mean (the worse of the two is given).
      - acl_idd
 
 The restoring copies carry the mean from vdd. At the largest mean the canceller block draws
-10.1 uA (2 uA mean) and 1.02 uA (0.2 uA mean) at tt: the control branch, the replica branch and
+10.1 uA (2 uA mean) and 1.02 uA (0.2 uA mean) at tt (bench acl_idd): the control branch, the replica branch and
 the three restoring copies each carry about the removed mean. The light step was run upward only.
 A step down leaves the integrator to climb back on the reference's hundredth, several
 milliseconds in the 100 kHz range, and was not characterised.

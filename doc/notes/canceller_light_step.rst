@@ -19,5 +19,5 @@ A thick-oxide PMOS with its gate on the detector's node first did the discharge,
 integrator fell, so the step still took 2.4 ms in the 100 kHz range. With the switch and the tail
 share the 10 kHz step stopped at 3.28 ms with "timestep too small" at the input pin, where the
 inverter before the switch sat in its linear region as the overload ended. A 0.1 pF MIM
-capacitor on the detector's node gives it a slow edge, and both steps now settle (212 us and
-3.28 ms at tt, row acl_step_100k and acl_step_10k).
+capacitor on the detector's node gives it a slow edge, and both steps now settle (204 us and
+3.38 ms at tt in the sign-off run, rows acl_step_100k and acl_step_10k).

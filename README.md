@@ -43,49 +43,66 @@ so f0 = gm2 / (2π sqrt(C1 C2)) is set by gm2 alone and the bandwidth gm1/C1 by 
 ## Results
 
 The core (both OTAs, C1, C2 and the lead capacitors) is drawn, extracted and simulated in every
-row. Every figure below is from the sign-off run `signoff run signoff/biquad.toml` of 2026-12-25,
-which CI repeats, with the extracted core and the follower and bias tree as schematics, using
-the kit's models and junction areas. Rows with 30 samples give the range over the samples. The
-schematic column repeats the f0, Q and loop rows with the core's schematic, which carries no wire
-loads once drawn (`signoff sim signoff/biquad.toml BENCH --schematic`, benches ac_hi, ac_lo,
-loop and five, same day). The first table holds the specification's rows, the second the
-project's own rows on the repairs of the design review (L1 to L9).
+row. Every figure below is from the sign-off run `signoff run signoff/biquad.toml` of 2026-12-25
+with the canceller in place and acl low, which CI repeats, with the extracted core and the
+follower, bias tree and canceller as schematics, using the kit's models and junction areas. Rows
+with 30 samples give the range over the samples, and each added device draws the samples anew.
+The schematic column repeats the f0, Q and loop rows with the core's schematic, which carries no
+wire loads once drawn (`signoff sim signoff/biquad.toml BENCH --schematic`, benches ac_hi, ac_lo,
+loop and five). It was run on the same day before the canceller was added and was not run again.
+The first table holds the specification's rows, the second the project's own rows on the repairs
+of the design review (L1 to L9), the third the canceller's rows, with acl high.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic tt, ss_cold, ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| f0, 100 kHz range (nominal) | | 98.49 kHz | 88.22 kHz | 112.9 kHz | 100.6, 89.95, 115.6 | five |
+| f0, 100 kHz range (nominal) | | 98.45 kHz | 88.20 kHz | 112.8 kHz | 100.6, 89.95, 115.6 | five |
 | f0, 10 kHz range (nominal) | | 9.900 kHz | 8.899 kHz | 10.90 kHz | 10.10, 9.059, 11.15 | five |
-| f0_100k, 30 samples | 80 to 120 kHz | 93.6 to 104.2 | 83.2 to 93.8 | 108.2 to 118.4 | 95.5 to 104.0, 85.0 to 93.3, 110.6 to 118.9 | ac_hi |
-| f0_10k, 30 samples | 8 to 12 kHz | 9.25 to 10.56 | 8.26 to 9.55 | 10.28 to 11.48 | 9.41 to 10.47, 8.40 to 9.42, 10.49 to 11.47 | ac_lo |
-| q_100k, 30 samples | 0.85 to 1.15 | 0.951 to 1.074 | 0.927 to 1.054 | 0.987 to 1.104 | 0.948 to 1.051, 0.923 to 1.029, 0.984 to 1.083 | ac_hi |
-| q_10k, 30 samples | 0.85 to 1.15 | 0.941 to 1.094 | 0.918 to 1.077 | 0.972 to 1.111 | 0.937 to 1.059, 0.916 to 1.040, 0.967 to 1.085 | ac_lo |
+| f0_100k, 30 samples | 80 to 120 kHz | 95.1 to 101.4 | 84.9 to 91.3 | 109.5 to 115.5 | 95.5 to 104.0, 85.0 to 93.3, 110.6 to 118.9 | ac_hi |
+| f0_10k, 30 samples | 8 to 12 kHz | 9.38 to 10.29 | 8.40 to 9.30 | 10.40 to 11.29 | 9.41 to 10.47, 8.40 to 9.42, 10.49 to 11.47 | ac_lo |
+| q_100k, 30 samples | 0.85 to 1.15 | 0.949 to 1.087 | 0.924 to 1.066 | 0.987 to 1.116 | 0.948 to 1.051, 0.923 to 1.029, 0.984 to 1.083 | ac_hi |
+| q_10k, 30 samples | 0.85 to 1.15 | 0.934 to 1.085 | 0.908 to 1.067 | 0.971 to 1.108 | 0.937 to 1.059, 0.916 to 1.040, 0.967 to 1.085 | ac_lo |
 | lp_gain_1k | ±0.5 dB | 0.01 dB | −0.09 dB | 0.08 dB | | ac_hi |
-| thd_30na | 3% or less | 0.80% | 0.93% | 0.64% | | thd |
+| thd_30na | 3% or less | 0.80% | 0.92% | 0.65% | | thd |
 | noise_bp, 1 kHz to 1 MHz | 1 nA rms or less | 0.77 nA | | | | noise |
 | idd_100k | 6 uA or less | 5.77 uA | | | | idd |
 | idd_10k (stretch) | 1.5 uA or less | 0.87 uA | | | | idd |
-| settle_range | 50 us or less | 23.5 us | 23.4 us | | | settle |
-| ap_phase_f0 (stretch) | −190° to −170° | −189.6° | −188.9° | −190.7°, missed | −189.0°, −188.3°, −190.1° | ac_hi |
-| tf_gain | 1.5 dB or less | 0.97 dB | 0.70 dB | 1.27 dB | 0.82, 0.55, 1.11 | five |
-| tf_phase | 20° or less | 13.6° | 12.4° | 15.5° | 13.2, 12.0, 15.1 | five |
-| tone_five | 1.5 dB or less | 0.89 dB | | | | tone |
+| settle_range | 50 us or less | 23.5 us | 23.5 us | | | settle |
+| ap_phase_f0 (stretch) | −190° to −170° | −190.1°, missed | −189.3° | −191.3°, missed | −189.0°, −188.3°, −190.1° | ac_hi |
+| tf_gain | 1.5 dB or less | 0.96 dB | 0.69 dB | 1.26 dB | 0.82, 0.55, 1.11 | five |
+| tf_phase | 20° or less | 14.7° | 13.4° | 16.7° | 13.2, 12.0, 15.1 | five |
+| tone_five | 1.5 dB or less | 0.88 dB | | | | tone |
 | loop_pm_100k, loop_pm_10k | 45° or more | 53.1°, 53.4° | 54.0°, 54.2° | 51.8°, 52.6° | 53.2 and 53.6, 54.1 and 54.4, 51.9 and 52.7 | loop |
-| cf_loop_pm, worst of 1 pF and 10 pF, both ranges | 45° or more | 57.5° | 58.9° | 58.0° | | cf_loop |
+| cf_loop_pm, worst of 1 pF and 10 pF, both ranges | 45° or more | 56.6° | 58.5° | 57.1° | | cf_loop |
 | core_f0_100k, the core alone (dido_core configuration) | 80 to 120 kHz | met at all three corners | | | | core |
-| model_f0, worst of both ranges | 3% or less | 0.21% | 0.21% | 0.38% | | model |
+| model_f0, worst of both ranges | 3% or less | 0.19% | 0.18% | 0.37% | | model |
 
 | Project row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| settle_range_10p, 10 pF photodiode (L1) | 50 us or less | 31.9 us | 36.4 us | | settle_10p |
-| input_range_100k, input_range_10k (L2) | 60 nA, 6 nA or more | 101.5, 9.66 nA | 88.2, 8.13 nA | 123.5, 8.21 nA | input_range |
-| largest output DC at zero input, 100 kHz range (L3) | ±1.5 nA | 0.43 nA | 0.54 nA | 0.44 nA | out_dc |
-| largest output DC at zero input, 10 kHz range (L3) | ±0.15 nA | 0.036 nA | −0.043 nA | 0.070 nA | out_dc |
+| settle_range_10p, 10 pF photodiode (L1) | 50 us or less | 31.7 us | 36.7 us | | settle_10p |
+| input_range_100k, input_range_10k (L2) | 60 nA, 6 nA or more | 101.5, 9.65 nA | 88.2, 8.12 nA | 123.2, 8.19 nA | input_range |
+| largest output DC at zero input, 100 kHz range (L3) | ±1.5 nA | 0.43 nA | 0.54 nA | 0.45 nA | out_dc |
+| largest output DC at zero input, 10 kHz range (L3) | ±0.15 nA | 0.035 nA | −0.043 nA | 0.076 nA | out_dc |
 | cascode_margin_100k, cascode_margin_10k (L3) | 0 mV or more | 125, 211 mV | 20, 87 mV | 104, 195 mV | out_dc |
-| follower_dc_100k, follower_dc_10k (L3) | ±0.75 nA, ±0.075 nA | 0.20, 0.005 nA | −0.020, −0.014 nA | 0.52, −0.039 nA | out_dc |
+| follower_dc_100k, follower_dc_10k (L3) | ±0.75 nA, ±0.075 nA | 0.20, 0.004 nA | −0.020, −0.014 nA | 0.51, −0.045 nA | out_dc |
 | overload_pin_100k, overload_pin_10k, vdd less pin (L4) | 0 mV or more | 794, 840 mV | 619, 656 mV | 972, 1040 mV | overload |
-| overload_recovery_100k, overload_recovery_10k (L4) | 1.5 or less | 1.22, 1.22 | 1.25, 1.24 | 1.17, 1.19 | overload |
-| step_peak_up, step_peak_down (L8) | 60 nA or less | 23.6, 38.2 nA | | | step |
-| tf_gain_mismatch, 30 samples (L9) | 1.5 dB or less | 0.73 to 2.42 dB, not met, accepted as out of reach | | | five |
+| overload_recovery_100k, overload_recovery_10k (L4) | 1.5 or less | 1.21, 1.23 | 1.25, 1.25 | 1.16, 1.19 | overload |
+| step_peak_up, step_peak_down (L8) | 60 nA or less | 24.5, 38.3 nA | | | step |
+| tf_gain_mismatch, 30 samples (L9) | 1.5 dB or less | 0.72 to 3.71 dB, 11 above 1.5 dB, not met, accepted as out of reach | | | five |
+
+| Canceller row, acl high | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| acl_f0_100k, acl_f0_10k, f0 at ten times and at the largest mean against the row mean | ±2% | −0.14%, −0.18% | −0.09%, −0.10% | −0.67%, −0.93% | acl_ac |
+| acl_q_100k, acl_q_10k, the same for Q | ±0.05 | +0.0006, +0.0008 | +0.0004, +0.0006 | +0.0017, +0.0018 | acl_ac |
+| acl_lp_1k, lp at f0/100 on 2 uA | ±0.5 dB | 0.10 dB | −0.03 dB | 0.25 dB | acl_ac |
+| acl_pin, input pin against the row mean | ±10 mV | 0.02 mV | 0.01 mV | 0.16 mV | acl_ac |
+| acl_thd, full-scale tone at f0 on the largest mean, worse range | 3% or less | 0.79% | 0.84% | 1.12% | acl_thd |
+| acl_loop_fu_100k, acl_loop_fu_10k, servo unity gain | f0/50 or less | 937, 92 Hz | 612, 64 Hz | 1393, 135 Hz | acl_loop |
+| acl_loop_pm, worst of both ranges and both means | 60° or more | 89.7° | 89.8° | 89.6° | acl_loop |
+| acl_step_100k, acl_step_10k, light step to the largest mean | 2 ms, 20 ms | 0.20, 3.38 ms | 0.24, 2.43 ms | 0.28, 1.02 ms | acl_step |
+| acl_idd_100k, acl_idd_10k, own supply at the row mean | 0.15 uA, 0.03 uA | 66.5, 12.7 nA | | | acl_idd |
+| acl_idd_off_100k, acl_idd_off_10k, supply with acl low | 1 nA or less | 0.67, 0.73 nA | | | acl_idd |
+| acl_noise, band-pass noise at 300 nA (2 uA printed) | 1 nA or less | 0.80 nA (0.90 nA) | | | acl_noise |
+| acl_start, bp after a supply ramp on the largest mean | ±2% | +0.03% | +0.09% | | acl_start |
 
 The drawn core passes the kit's DRC and LVS and its own configuration (`signoff run
 signoff/dido_core.toml`: SIGNOFF PASS). LU.b and the wide-metal spacing rules are measured on its
