@@ -20,10 +20,10 @@ xda sense sense vss vss sg13_hv_nmos w=200u l=4u ng=100 as=29p ad=29p ps=258u pd
 xnx integ sense vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one unit
 
 * reference branch
-* The follower's half sink unit (zhalf) and the pedestal, about a fifth of an OTA2 tail, which
-* follows the tail over the ranges and temperature. The sense copy and the scaling copies run a few
-* percent off from their drain voltages, so the pedestal of 35 nA (3.5 nA) puts the loop's mean
-* just above the rows' means of 30 nA and 3 nA, where the sink stays off.
+* The follower's half sink unit (zhalf) and the pedestal, a sixth of an OTA2 tail, which follows
+* the tail over the ranges and temperature. A pedestal of 35 nA kept the sink off at the rows'
+* means of 30 nA and 3 nA, but it cost 0.4% more fall of f0 towards the largest mean at ff and
+* 70 C, so the pedestal sits at the row mean and the sink takes a few nA there.
 xdb ref ref vdd vdd sg13_hv_pmos w=200u l=4u ng=100 as=29p ad=29p ps=258u pd=258u $ 100 units of 2 um by 4 um
 xpy integ ref vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one unit
 xrefsw zhalf aclb ref vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ switch

@@ -20,8 +20,8 @@ so the servo held the loop's mean near -9 nA. Those mirrors are thick-oxide devi
 
 The control device went the other way. A thick-oxide PMOS at 2 uA left the integrator at 36 mV at
 ss_cold and 1.08 V, where the integrator's own copies leave saturation, and f0 moved by 1.2% at
-2 uA. It is a low-voltage PMOS of 10 um by 2 um, which leaves the integrator at 0.22 V there
-(``signoff sim signoff/biquad.toml acl_ac --corner ss_cold``, schematic). Its leak reaches the
+2 uA. It is a low-voltage PMOS at a width over length of 5, which leaves the integrator at 0.22 V
+there (``signoff sim signoff/biquad.toml acl_ac --corner ss_cold``, schematic). Its leak reaches the
 sink's diode only with acl high and the mean below the pedestal, about 0.5 nA at ff and 70 C.
 
 The thin oxide of the control device has a cost of its own. Its gate current flows into the
