@@ -207,8 +207,9 @@ the wide-metal spacing on it. The layout script and the own rule script need Pyt
 
 `make bench BENCH=ac_lo CORNER=ss_cold` runs one bench at one corner. Runs are written under
 build/. CI runs .ci/run, which installs the packages and calls `make test`. On a fresh clone with
-an empty HOME it took 8 min 11 s on 2026-12-25 (on 8 cores), most of it the whole circuit's
-sign-off rows (3.9 min) and its four planted faults (3.1 min).
+an empty HOME it took 23 min 53 s on 2026-12-25 (on 8 cores), most of it the whole circuit's
+sign-off rows (12.5 min, of which the canceller's light-step and start-up transients are the
+longest) and its five planted faults (9.5 min).
 
 ## Contents
 
