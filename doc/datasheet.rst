@@ -238,7 +238,7 @@ Input range and the mean photocurrent
 
 The input range is the largest DC input, the mean and the peak of the signal together, that lp
 follows within 1%. Above it the follower's clamp starts to take current and the pin rises.
-Bench input_range, extracted core:
+Bench input_range with acl low, extracted core, from the sign-off run of 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -249,21 +249,22 @@ Bench input_range, extracted core:
      - ff_hot
      - Row
    * - 100 kHz
-     - 102 nA
+     - 101 nA
      - 88.2 nA
      - 123 nA
      - 60 nA or more
    * - 10 kHz
-     - 9.66 nA
-     - 8.13 nA
-     - 8.21 nA
+     - 9.65 nA
+     - 8.12 nA
+     - 8.19 nA
      - 6 nA or more
 
 With acl low no sink removes the mean ahead of the loop, so OTA2's loop unit carries the whole mean at DC and
 loses transconductance with the square of the mean over its tail. f0 therefore falls as the mean
 rises, by 0.079%/nA at a 30 nA mean in the 100 kHz range and by 1.08%/nA at a 3 nA mean in the
 10 kHz range at tt. The band-pass f0 at each mean, from ``make f0-mean`` (bench f0_mean,
-extracted core):
+extracted core, run of 2026-12-25 with the canceller in place), with acl low, and at the
+largest mean with acl high from the sign-off run's bench acl_ac:
 
 .. list-table::
    :header-rows: 1
@@ -273,29 +274,37 @@ extracted core):
      - ss_cold
      - ff_hot
    * - 100 kHz, 10 nA
-     - 99.47 kHz
-     - 89.24 kHz
-     - 113.72 kHz
+     - 99.41 kHz
+     - 89.19 kHz
+     - 113.6 kHz
    * - 100 kHz, 30 nA
-     - 98.49 kHz
-     - 88.22 kHz
-     - 112.85 kHz
+     - 98.45 kHz
+     - 88.20 kHz
+     - 112.8 kHz
    * - 100 kHz, 60 nA
-     - 94.81 kHz
+     - 94.80 kHz
      - 84.34 kHz
-     - 109.65 kHz
+     - 109.6 kHz
+   * - 100 kHz, 2 uA, acl high
+     - 98.52 kHz
+     - 88.71 kHz
+     - 112.1 kHz
    * - 10 kHz, 1 nA
-     - 10.06 kHz
+     - 10.05 kHz
      - 9.053 kHz
      - 11.03 kHz
    * - 10 kHz, 3 nA
      - 9.900 kHz
      - 8.899 kHz
-     - 10.91 kHz
+     - 10.90 kHz
    * - 10 kHz, 5 nA
      - 9.624 kHz
      - 8.613 kHz
      - 10.67 kHz
+   * - 10 kHz, 0.2 uA, acl high
+     - 9.993 kHz
+     - 9.034 kHz
+     - 10.89 kHz
 
 The mean must leave room for the peak of the signal within the input range. With the 30 nA peak
 full scale of the 100 kHz range, a mean up to 58 nA keeps every corner inside the input range,
