@@ -2,8 +2,8 @@ dido_biquad light step under the canceller, from the pedestal to the largest mea
 .include ../cells/dido_biquad.sp
 .include fixture.sp
 
-* The mean sits at the row mean, then steps within 1 us to the largest mean that the canceller
-* holds. The band-pass amplitude is judged against its own at the end of the record.
+* The mean sits at the row mean, then steps within 1 us (10 us in the 10 kHz range) to the
+* largest mean that the canceller holds. The band-pass amplitude is judged against its own at the end of the record.
 .param rng_level={vdd} imean=30n ilarge=2u ipeak=30n ftone=100k tstep=200u trise=1u
 vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}

@@ -306,7 +306,7 @@ def settle_figures(paths):
         start = float(column(record, "tstep", path)[0])
         freq = float(column(record, "ftone", path)[0])
         label = os.path.splitext(os.path.basename(path))[0].removeprefix("settle")
-        figures[f"bp{label.replace('-', '_')}_us"] = 1e6 * settling_time(
+        figures[f"bp{label}_us"] = 1e6 * settling_time(
             time, column(record, "s_bp", path), freq, start)
     return figures
 
@@ -401,7 +401,7 @@ def acl_figures(paths):
     return figures
 
 
-USAGE = ("usage: measure.py ac FILE | five FILE... | tone ACFILE... TRANFILE... | thd FILE | settle FILE"
+USAGE = ("usage: measure.py ac FILE | five FILE... | tone ACFILE... TRANFILE... | thd FILE... | settle FILE..."
          " | mean FILE... | acl FILE... | start SETTLED STARTED...")
 
 COMMANDS = {
