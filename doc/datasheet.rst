@@ -5,7 +5,7 @@ DIDO-BIQUAD is a current-mode universal biquad for the readout channel of a phot
 hard IP in IHP SG13G2 from the kit's low-voltage MOS devices and MIM capacitors. One photodiode
 current gives low-pass, band-pass, high-pass, band-reject and all-pass current outputs at once.
 The range pin sets the band-pass centre frequency f0 to 100 kHz or 10 kHz at a Q of 1, untrimmed,
-from a supply of 5.8 uA (100 kHz range) or 0.87 uA (10 kHz range).
+from a supply of 5.8 uA (100 kHz range) or 0.87 uA (10 kHz range) at tt.
 
 A regulated common-gate current follower (dido_docf) holds the photodiode near 0.35 V and copies
 its current into the first integrator node n1 and into the br, hp and ap pins. Two multiple-output
@@ -76,11 +76,19 @@ Operating conditions
    * - reference
      - 100 nA at 27 °C, proportional to absolute temperature
    * - photodiode capacitance
-     - 1 pF to 10 pF (2 pF in the characterisation unless stated)
-   * - input, mean plus peak
-     - 88 nA or less in the 100 kHz range, 8.1 nA or less in the 10 kHz range
+     - 2 pF
+   * - mean photocurrent, acl low
+     - 30 nA in the 100 kHz range, 3 nA in the 10 kHz range
+   * - mean photocurrent, acl high
+     - up to 2 uA in the 100 kHz range, up to 0.2 uA in the 10 kHz range
+   * - signal peak at full scale
+     - 30 nA in the 100 kHz range, 3 nA in the 10 kHz range
    * - next stage
      - held near vdd/2, characterised with 10 kOhm and 0.5 pF
+
+The characteristics hold at these conditions, and a mean above the one given for acl low needs
+acl high. Beyond these conditions rows of the specification are missed, as the sections on the
+input range and on the photodiode capacitance describe.
 
 The corners of the characterisation are tt (typical, 1.2 V, 27 °C), ss_cold (slow MOS, resistors
 and capacitors, 1.08 V, 0 °C) and ff_hot (fast, 1.32 V, 70 °C).
@@ -90,8 +98,10 @@ Characteristics
 
 Unless a line says otherwise, the figures come from the sign-off run ``signoff run
 signoff/biquad.toml`` of 2026-12-25 with the canceller in place and acl low, with the core
-extracted from its layout and the follower, the bias tree and the canceller as schematics. Lines with samples give the range over 30 fixed-seed mismatch
-samples.
+extracted from its layout and the follower, the bias tree and the canceller as schematics. Every
+bench of the specification's rows has a 2 pF photodiode and carries the rows' mean of 30 nA
+(100 kHz range) or 3 nA (10 kHz range). Lines with samples give the range over 30 fixed-seed
+mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +154,7 @@ samples.
      - 0.92%
      - 0.65%
      - thd, extracted
-   * - bp noise, 1 kHz to 1 MHz, 100 kHz range
+   * - bp noise, 1 kHz to 1 MHz, 100 kHz range, 2 pF photodiode
      - 1 nA rms or less
      - 0.77 nA
      -
@@ -237,8 +247,11 @@ Input range and the mean photocurrent
 -------------------------------------
 
 The input range is the largest DC input, the mean and the peak of the signal together, that lp
-follows within 1%. Above it the follower's clamp starts to take current and the pin rises.
-Bench input_range with acl low, extracted core, from the sign-off run of 2026-12-25:
+follows within 1%. Above it the follower's clamp starts to take current and the pin rises. It is
+the input range of lp's DC linearity only and is not an operating condition of the filter. At
+ss_cold, with acl low and an input at this range, f0 and Q leave the windows of the
+specification's rows. Bench input_range with acl low, extracted core, from the sign-off run of
+2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -306,10 +319,13 @@ largest mean with acl high from the sign-off run's bench acl_ac:
      - 9.034 kHz
      - 10.89 kHz
 
-The mean must leave room for the peak of the signal within the input range. With the 30 nA peak
-full scale of the 100 kHz range, a mean up to 58 nA keeps every corner inside the input range,
-and with the 3 nA full scale of the 10 kHz range, a mean up to 5.1 nA. At 100 nA in the 100 kHz
-range at tt, just below that corner's input range, the band-pass response is no longer the
+With acl low the specification's rows are met at the rows' mean of 30 nA and 3 nA, and a larger
+mean needs acl high. The nominal f0 in the table above stays in its window up to 60 nA and 5 nA. At
+ss_cold, though, a 58 nA mean in the 100 kHz range, which leaves room for the full-scale peak
+within the input range, takes the THD of the full-scale tone at f0 above 3% and puts f0 of some
+mismatch samples below 80 kHz. OTA2's loop unit loses transconductance fastest at ss_cold, and the
+tone's peaks approach the follower's limit, which lp's DC line does not show. At 100 nA in the
+100 kHz range at tt, just below that corner's input range, the band-pass response is no longer the
 biquad's (note on f0 against the mean photocurrent).
 
 Ambient-light canceller
@@ -469,10 +485,15 @@ The band-pass output and the sink current after the mean steps from 30 nA to 2 u
 Photodiode capacitance
 ----------------------
 
-The follower supports photodiodes of 1 pF to 10 pF. Its local loop keeps 57.5° or more of phase
-margin over that range in both ranges at every corner (bench cf_loop, row cf_loop_pm). With 10 pF
-the band-pass settles after the range step in 31.9 us at tt and 36.4 us at ss_cold against 50 us
-(bench settle_10p). A larger photodiode slows the follower further, and a 10 pF photodiode moves
+The characteristics are taken with a 2 pF photodiode, and the band-pass noise row is met with
+it. The follower's input voltage noise drives a current through the photodiode's capacitance that
+grows with frequency, so the band-pass noise between f0 and 1 MHz rises with the capacitance. With
+a 10 pF photodiode it is above the specification's 1 nA.
+
+The follower's local loop is stable with photodiodes of 1 pF to 10 pF and keeps 57.5° or more of
+phase margin over that range in both ranges at every corner (bench cf_loop, row cf_loop_pm). With
+10 pF the band-pass settles after the range step in 31.9 us at tt and 36.4 us at ss_cold against
+50 us (bench settle_10p). A larger photodiode slows the follower further, and a 10 pF photodiode moves
 the all-pass phase at f0 by 5.3° to 5.6° against 2 pF (bench ac_hi_10p, characteristics above).
 
 .. list-table:: Follower loop, bench cf_loop, extracted core

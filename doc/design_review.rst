@@ -291,6 +291,11 @@ schematics and the core extracted.
      - ap_phase_f0 reads −190.7° at ff_hot, and −193° to −195° with a 10 pF photodiode at every corner (a bench of the review's own, on the schematic).
      - None required. The datasheet gives the 10 pF figure beside the 2 pF one.
      - Bench ac_hi_10p, which has no row, in the datasheet's characteristics. −195.2°, −194.4° and −196.6° at tt, ss_cold and ff_hot. Bench ac_hi read −189.8°, −189.1° and −191.0° with the same command on the same day.
+   * - M5
+     - record
+     - The datasheet allowed 10 pF photodiodes and inputs to 88 nA with acl low, where noise, f0, Q and THD rows fail.
+     - It states the 2 pF photodiode and rows' mean, and what fails beyond.
+     - Datasheet, README. Corrected.
 
 Review of the plan of steps 5 to 8
 ----------------------------------

@@ -62,9 +62,9 @@ No row holds these figures. The bench is run by ``make f0-mean`` at tt, ss_cold 
 Figures in parentheses lie above the input range of their range and corner (101.5 nA and 88.2 nA
 at tt and ss_cold in the 100 kHz range, and 9.66, 8.13 and 8.21 nA at tt, ss_cold and ff_hot in
 the 10 kHz range, bench ``input_range``). There the follower's clamp takes part of the mean and
-the band-pass peak is no longer that of the biquad. The mean that each range accepts is therefore
-the input range of the note on the follower's input range, less the peak of the tone, and the
-datasheet will give it with f0 against the mean.
+the band-pass peak is no longer that of the biquad. The input range less the peak of the tone
+does not bound the mean that a range accepts, because mismatch and distortion miss their rows at
+ss_cold well before it. The datasheet gives the rows' mean as the mean with acl low.
 
 With the core drawn, ``make f0-mean`` was run again on 2026-12-25 (extracted core, follower and
 bias tree as schematics). The points at 30 nA and 3 nA equal the f0 rows' nominal figures.

@@ -1,12 +1,12 @@
 Range step with a 10 pF photodiode
 ==================================
 
-The follower supports photodiodes of 1 to 10 pF. With 10 pF, the range-step row (30 nA tone on a
-30 nA mean, rng from 10 kHz to 100 kHz) took 73.8 us at ss_cold on the first landing against its
-50 us limit (``settle_10p`` deck, schematic). Before the step the 10 kHz range was overloaded and
-the pin ran up to about 0.77 V. After the step the pin had to be pulled back through the input
-sinks, whose gate line (about 12 pF of 120 um gates) was driven by one fb/8 diode and took tens of
-microseconds to reach its new current.
+The follower's loop is built for photodiodes of 1 to 10 pF. With 10 pF, the range-step row (30 nA
+tone on a 30 nA mean, rng from 10 kHz to 100 kHz) took 73.8 us at ss_cold on the first landing
+against its 50 us limit (``settle_10p`` deck, schematic). Before the step the 10 kHz range was
+overloaded and the pin ran up to about 0.77 V. After the step the pin had to be pulled back through
+the input sinks, whose gate line (about 12 pF of 120 um gates) was driven by one fb/8 diode and
+took tens of microseconds to reach its new current.
 
 Three changes in dido_docf remove this:
 

@@ -45,7 +45,12 @@ so f0 = gm2 / (2π sqrt(C1 C2)) is set by gm2 alone and the bandwidth gm1/C1 by 
 The core (both OTAs, C1, C2 and the lead capacitors) is drawn, extracted and simulated in every
 row. Every figure below is from the sign-off run `signoff run signoff/biquad.toml` of 2026-12-25
 with the canceller in place and acl low, which CI repeats, with the extracted core and the
-follower, bias tree and canceller as schematics, using the kit's models and junction areas. Rows
+follower, bias tree and canceller as schematics, using the kit's models and junction areas. The
+benches of the specification's rows have a 2 pF photodiode and carry a mean of 30 nA in the
+100 kHz range and 3 nA in the 10 kHz range, and the rows are met at those conditions. Beyond them
+rows are missed. With a 10 pF photodiode the band-pass noise is above 1 nA, and with acl low and
+a mean well above the rows' mean, f0, Q and the full-scale THD leave their limits at ss_cold, so
+a larger mean needs acl high (datasheet, operating conditions and input range). Rows
 with 30 samples give the range over the samples, and each added device draws the samples anew.
 The schematic column repeats the f0, Q and loop rows with the core's schematic, which carries no
 wire loads once drawn (`signoff sim signoff/biquad.toml BENCH --schematic`, benches ac_hi, ac_lo,
@@ -63,7 +68,7 @@ of the design review (L1 to L9), the third the canceller's rows, with acl high.
 | q_10k, 30 samples | 0.85 to 1.15 | 0.934 to 1.085 | 0.908 to 1.067 | 0.971 to 1.108 | 0.937 to 1.059, 0.916 to 1.040, 0.967 to 1.085 | ac_lo |
 | lp_gain_1k | ±0.5 dB | 0.01 dB | −0.09 dB | 0.08 dB | | ac_hi |
 | thd_30na | 3% or less | 0.80% | 0.92% | 0.65% | | thd |
-| noise_bp, 1 kHz to 1 MHz | 1 nA rms or less | 0.77 nA | | | | noise |
+| noise_bp, 1 kHz to 1 MHz, 2 pF photodiode | 1 nA rms or less | 0.77 nA | | | | noise |
 | idd_100k | 6 uA or less | 5.77 uA | | | | idd |
 | idd_10k (stretch) | 1.5 uA or less | 0.87 uA | | | | idd |
 | settle_range | 50 us or less | 23.5 us | 23.5 us | | | settle |
@@ -79,7 +84,7 @@ of the design review (L1 to L9), the third the canceller's rows, with acl high.
 | Project row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | settle_range_10p, 10 pF photodiode (L1) | 50 us or less | 31.7 us | 36.7 us | | settle_10p |
-| input_range_100k, input_range_10k (L2) | 60 nA, 6 nA or more | 101.5, 9.65 nA | 88.2, 8.12 nA | 123.2, 8.19 nA | input_range |
+| input_range_100k, input_range_10k, lp's DC linearity only (L2) | 60 nA, 6 nA or more | 101.5, 9.65 nA | 88.2, 8.12 nA | 123.2, 8.19 nA | input_range |
 | largest output DC at zero input, 100 kHz range (L3) | ±1.5 nA | 0.43 nA | 0.54 nA | 0.45 nA | out_dc |
 | largest output DC at zero input, 10 kHz range (L3) | ±0.15 nA | 0.035 nA | −0.043 nA | 0.076 nA | out_dc |
 | cascode_margin_100k, cascode_margin_10k (L3) | 0 mV or more | 125, 211 mV | 20, 87 mV | 104, 195 mV | out_dc |
@@ -131,14 +136,14 @@ rows hold acl low. The canceller's rows are in the third table above, and the da
 it (doc/datasheet.rst, ambient-light canceller).
 
 f0 against the mean photocurrent (L5) is printed by bench f0_mean, which `make f0-mean` runs
-outside CI, with acl low and high: −0.079 %/nA at a 30 nA mean in the 100 kHz range and
-−1.08 %/nA at a 3 nA mean in the 10 kHz range at tt with acl low, and within 0.2% from the row
-mean to the largest mean with acl high (0.14% and 0.18%), with the extracted core (note on f0 against the mean
-photocurrent, doc/f0_mean.png). The
-datasheet (doc/datasheet.rst) gives it with the input range, the supported photodiodes, the
-output DC, the recovery from overload and each block's supply current. `make crossings` runs each block's shortest bench and the whole circuit's five and
-output DC benches at the crossings of the specification's ranges, outside CI, and writes
-doc/crossings.rst.
+outside CI, with acl low and high: −0.079 %/nA at a 30 nA mean in the 100 kHz range and −1.08 %/nA
+at a 3 nA mean in the 10 kHz range at tt with acl low, and within 0.2% from the row mean to the
+largest mean with acl high (0.14% and 0.18%), with the extracted core (note on f0 against the mean
+photocurrent, doc/f0_mean.png). The datasheet (doc/datasheet.rst) gives it with the input range,
+the photodiode and the mean at which the rows are met, the output DC, the recovery from overload
+and each block's supply current. `make crossings` runs each block's shortest bench and the whole
+circuit's five and output DC benches at the crossings of the specification's ranges, outside CI,
+and writes doc/crossings.rst.
 
 Every part of the specification is built. signoff/pending holds one row that is not met,
 tf_gain_mismatch, which is the project's own row and not a locked one. It is accepted as out of
