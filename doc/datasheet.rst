@@ -493,8 +493,9 @@ a 10 pF photodiode it is above the specification's 1 nA.
 The follower's local loop is stable with photodiodes of 1 pF to 10 pF and keeps 57.5° or more of
 phase margin over that range in both ranges at every corner (bench cf_loop, row cf_loop_pm). With
 10 pF the band-pass settles after the range step in 31.9 us at tt and 36.4 us at ss_cold against
-50 us (bench settle_10p). A larger photodiode slows the follower further, and a 10 pF photodiode moves
-the all-pass phase at f0 by 5.3° to 5.6° against 2 pF (bench ac_hi_10p, characteristics above).
+50 us (bench settle_10p). A larger photodiode slows the follower further, and a 10 pF photodiode
+moves the all-pass phase at f0 by 5.3° to 5.6° against 2 pF (bench ac_hi_10p, characteristics
+above).
 
 .. list-table:: Follower loop, bench cf_loop, extracted core
    :header-rows: 1

@@ -63,8 +63,9 @@ Figures in parentheses lie above the input range of their range and corner (101.
 at tt and ss_cold in the 100 kHz range, and 9.66, 8.13 and 8.21 nA at tt, ss_cold and ff_hot in
 the 10 kHz range, bench ``input_range``). There the follower's clamp takes part of the mean and
 the band-pass peak is no longer that of the biquad. The input range less the peak of the tone
-does not bound the mean that a range accepts, because mismatch and distortion miss their rows at
-ss_cold well before it. The datasheet gives the rows' mean as the mean with acl low.
+does not bound the mean that a range accepts. At that mean in the 100 kHz range at
+ss_cold, the full-scale THD and f0 under mismatch already miss their rows. The datasheet gives
+the rows' mean as the mean with acl low.
 
 With the core drawn, ``make f0-mean`` was run again on 2026-12-25 (extracted core, follower and
 bias tree as schematics). The points at 30 nA and 3 nA equal the f0 rows' nominal figures.
