@@ -86,9 +86,14 @@ Operating conditions
    * - next stage
      - held near vdd/2, characterised with 10 kOhm and 0.5 pF
 
-The characteristics hold at these conditions, and a mean above the one given for acl low needs
-acl high. Beyond these conditions rows of the specification are missed, as the sections on the
-input range and on the photodiode capacitance describe.
+With acl low the characteristics hold at these conditions, and a mean above the one given for acl
+low needs acl high. With acl high they hold for a steady light at a fixed range and after the step
+up of the light that the canceller's section gives. A step of the range pin from the 10 kHz to the
+100 kHz range or a fall of the light with acl high leaves bp without its signal for milliseconds
+while the canceller's servo settles (ambient-light canceller, below). A step down of the range pin
+with acl high has not been characterised, so the range-step figure holds with acl low only. Beyond
+these conditions rows of the specification are missed, as the sections on the input range and on the
+photodiode capacitance describe.
 
 The corners of the characterisation are tt (typical, 1.2 V, 27 °C), ss_cold (slow MOS, resistors
 and capacitors, 1.08 V, 0 °C) and ff_hot (fast, 1.32 V, 70 °C).
@@ -462,9 +467,18 @@ mean (the worse of the two is given).
 
 The restoring copies carry the mean from vdd. At the largest mean the canceller block draws
 10.1 uA (2 uA mean) and 1.02 uA (0.2 uA mean) at tt (bench acl_idd): the control branch, the replica branch and
-the three restoring copies each carry about the removed mean. The light step was run upward only.
-A step down leaves the integrator to climb back on the reference's hundredth, several
-milliseconds in the 100 kHz range, and was not characterised.
+the three restoring copies each carry about the removed mean.
+
+The servo follows a step up of the light, but with acl high a fall of the light and a step up of the
+range pin fail. After a fall the sink keeps removing the earlier mean, so the follower is starved
+until the integrator has climbed back on the reference's hundredth. In the 100 kHz range, after a
+fall from the largest mean to the row mean, bp carries no signal and lp carries the earlier mean for
+milliseconds, at tt and at ss_cold. The fall has not been run in the 10 kHz range. The range pin
+switches the control device's source resistor while the integrator holds its voltage, so after a
+step up of the range the sink takes more than the light and starves the follower in the same way. bp
+then needs milliseconds to regain its amplitude, and on a mean well above the row mean it carries no
+signal for milliseconds, where the range step settles in 23.5 us with acl low. No bench of the
+project holds a fall of the light or a range step with acl high.
 
 In the 10 kHz range the follower's own DC error adds about 1 nA to what the loop carries at the
 row mean with acl low. With acl high the canceller removes that excess too, so f0 at the row mean
@@ -600,11 +614,11 @@ Range step
 .. image:: range_step.png
    :alt: band-pass output around the range step from 10 kHz to 100 kHz
 
-The band-pass output around the step of the range pin from 10 kHz to 100 kHz with a 30 nA,
-100 kHz tone on a 30 nA mean, with its amplitude over one period and the 2% band (bench settle at
-tt, extracted core, tools/plot_step.py). Before the step the tone overloads the 10 kHz range and
-bp stays near zero. It settles 23.5 us after the step. The largest band-pass current within
-10 us is 23.6 nA after the step up and 38.2 nA after the step down (bench step, tt).
+The band-pass output around the step of the range pin from 10 kHz to 100 kHz with a 30 nA, 100 kHz
+tone on a 30 nA mean, with its amplitude over one period and the 2% band (bench settle at tt, acl
+low, extracted core, tools/plot_step.py). Before the step the tone overloads the 10 kHz range and bp
+stays near zero. It settles 23.5 us after the step. The largest band-pass current within 10 us is
+23.6 nA after the step up and 38.2 nA after the step down (bench step, tt).
 
 Supply current
 --------------

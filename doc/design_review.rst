@@ -296,6 +296,11 @@ schematics and the core extracted.
      - The datasheet allowed 10 pF photodiodes and inputs to 88 nA with acl low, where noise, f0, Q and THD rows fail.
      - It states the 2 pF photodiode and rows' mean, and what fails beyond.
      - Datasheet, README. Corrected.
+   * - M6
+     - record
+     - The datasheet held its characteristics with acl high, where a range step or a fall of light leaves bp without signal for milliseconds.
+     - It limits them to steady light at one range and states both events.
+     - Datasheet, README. Corrected.
 
 Review of the plan of steps 5 to 8
 ----------------------------------

@@ -130,10 +130,12 @@ carries at a pedestal equal to each range's row mean, up to a photocurrent mean 
 range) and 0.2 uA (10 kHz range). It senses a copy of the follower's output diode, integrates its
 difference from the pedestal on a 10 pF MIM capacitor, sinks the mean above the pedestal at the
 input pin with a thick-oxide device, and restores it at lp, br and ap with copies of the sink, so
-every output keeps its transfer function down to DC. With acl low it draws 0.7 nA and the circuit
-is the specified one, and every bench of the specification's rows ties acl low. The model and its
-rows hold acl low. The canceller's rows are in the third table above, and the datasheet describes
-it (doc/datasheet.rst, ambient-light canceller).
+every output keeps its transfer function down to DC. With acl high a step of the range pin from the
+10 kHz to the 100 kHz range or a fall of the light leaves bp without its signal for milliseconds
+while the servo settles, so the range-step row holds with acl low only. With acl low the canceller
+draws 0.7 nA and the circuit is the specified one, and every bench of the specification's rows ties
+acl low. The model and its rows hold acl low. The canceller's rows are in the third table above, and
+the datasheet describes it (doc/datasheet.rst, ambient-light canceller).
 
 f0 against the mean photocurrent (L5) is printed by bench f0_mean, which `make f0-mean` runs
 outside CI, with acl low and high: −0.079 %/nA at a 30 nA mean in the 100 kHz range and −1.08 %/nA
