@@ -91,7 +91,7 @@ low needs acl high. With acl high they hold for a steady light at a fixed range 
 up of the light that the canceller's section gives. A step of the range pin from the 10 kHz to the
 100 kHz range or a fall of the light with acl high leaves bp without its signal for milliseconds
 while the canceller's servo settles (ambient-light canceller, below). A step down of the range pin
-with acl high has not been characterised, so the range-step figure holds with acl low only. Beyond
+with acl high has not been characterised. The range-step figure holds with acl low only. Beyond
 these conditions rows of the specification are missed, as the sections on the input range and on the
 photodiode capacitance describe.
 
@@ -478,7 +478,7 @@ switches the control device's source resistor while the integrator holds its vol
 step up of the range the sink takes more than the light and starves the follower in the same way. bp
 then needs milliseconds to regain its amplitude, and on a mean well above the row mean it carries no
 signal for milliseconds, where the range step settles in 23.5 us with acl low. No bench of the
-project holds a fall of the light or a range step with acl high.
+project holds a fall of the light or a range step with acl high, and both stand in the pending list.
 
 In the 10 kHz range the follower's own DC error adds about 1 nA to what the loop carries at the
 row mean with acl low. With acl high the canceller removes that excess too, so f0 at the row mean

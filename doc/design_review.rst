@@ -298,9 +298,9 @@ schematics and the core extracted.
      - Datasheet, README. Corrected.
    * - M6
      - record
-     - The datasheet held its characteristics with acl high, where a range step or a fall of light leaves bp without signal for milliseconds.
-     - It limits them to steady light at one range and states both events.
-     - Datasheet, README. Corrected.
+     - The datasheet held its characteristics with acl high, where a range step up or light fall leaves bp without signal for milliseconds.
+     - Limits them to steady light at one range.
+     - Datasheet, README corrected; both events in pending.
 
 Review of the plan of steps 5 to 8
 ----------------------------------

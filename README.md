@@ -150,9 +150,11 @@ and writes doc/crossings.rst.
 Every part of the specification is built. signoff/pending holds one row that is not met,
 tf_gain_mismatch, which is the project's own row and not a locked one. It is accepted as out of
 reach within the supply, keeps its limit and its best figure, and carries the records of three
-attempts in its out_of_reach list. The pending list also holds one finding that no row holds: the
+attempts in its out_of_reach list. The pending list also holds three findings that no row holds: the
 output DC at zero input spreads over mismatch by about the full scale of each range
-(doc/datasheet.rst, output DC at zero input).
+(doc/datasheet.rst, output DC at zero input), and with acl high a fall of the light and a step of
+the range pin from 10 kHz to 100 kHz leave bp without its signal for milliseconds
+(doc/datasheet.rst, ambient-light canceller).
 
 ![Five responses at the typical corner](doc/five_responses.png)
 
